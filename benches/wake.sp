@@ -1,0 +1,28 @@
+* wake: EN step at 1 mA, then the same wake after test mode
+
+.param ten=200n toff=1 ttm=6u ttmoff=7u iload=1m
+.csparam ten={ten}
+.include "$ROOT/ip/spice/buktick.spice"
+.include "$ROOT/benches/common.inc"
+.csparam ttm={ttm}
+.csparam ttmoff={ttmoff}
+
+* load, resistive below 0.2 V so that it can start
+bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.2)
+
+.control
+set xtrtol=7
+save vout vin xdut.bgood xdut.xcore.q
+tran 0.5n 11u uic
+linearize vout vin xdut.bgood xdut.xcore.q
+let bgood = v(xdut.bgood)
+let q = v(xdut.xcore.q)
+let ten = time*0 + ten
+let ttm = time*0 + ttm
+let ttmoff = time*0 + ttmoff
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt vin vout bgood q ten ttm ttmoff
+.endc
+
+.end
