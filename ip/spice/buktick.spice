@@ -15,7 +15,7 @@ xgmv VIN VSS PB FB VREF TMH TMHB IR IF gm_vco
 xcore VIN VSS IR IF ENH RUN RUNB NB PB LF CKR CKF core
 
 * proportional path and output
-xgmz VIN VSS NB PB FB VREF ARM VG gmz
+xgmz VIN VSS PB FB VREF ARM VG gmz
 xlf VIN VSS VG LF ARM PRE PREB PB loopfilter
 xpass VIN VSS VG VOUT ARM ARMB pass
 xdiv VOUT FB VSS ARM divider

@@ -217,3 +217,9 @@ C {lab_pin.sym} 2100 2370 0 1 {name=l148 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CW7 model=cparasitic spiceprefix=X C=5f}
 C {lab_pin.sym} 0 2570 0 1 {name=l149 lab=ICTL}
 C {lab_pin.sym} 0 2630 0 1 {name=l150 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MBOFF model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.45u}
+C {lab_pin.sym} 2820 -30 0 1 {name=lboff1 lab=BUF}
+C {lab_pin.sym} 2780 0 0 0 {name=lboff2 lab=ENB}
+C {lab_pin.sym} 2820 30 0 1 {name=lboff3 lab=VSS}
+C {lab_pin.sym} 2820 0 0 1 {name=lboff4 lab=VSS}
+T {buffer held low when disabled, no crowbar} 2930 -10 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-* gmz: transconductance, quiescent current, class-AB boost and off current
+* gmz: transconductance, quiescent current, large-signal sink and source, off current
 
 * supplies and bias, one ideal unit current into each diode
 vin vin 0 {vdd}
@@ -18,7 +18,7 @@ vstep fb fbs pulse(0 -40m 100n 1n 1n 1 2)
 vref vr 0 0.6
 rref vr vref 10k
 
-xdut vdut 0 nb pb fb vref arm vgo gmz
+xdut vdut 0 pb fb vref arm vgo gmz
 
 * load, pass device with vout held, rz and clf
 vsense vgo vg 0
