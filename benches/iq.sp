@@ -13,7 +13,7 @@ vprog iprog 0 pwl(0 0 {tstep} 0 {tstep+100n} 3u)
 .control
 set xtrtol=7
 save vout vin vin#branch
-tran 0.5n 10u uic
+tran 2n 10u uic
 linearize vout vin vin#branch
 let iin = -vin#branch
 let tstep = time*0 + tstep

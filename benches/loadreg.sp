@@ -13,7 +13,7 @@ vprog iprog 0 pwl(0 0.1m {tstep} 0.1m {tstep+100n} 5m)
 .control
 set xtrtol=7
 save vout vin
-tran 0.5n 12u uic
+tran 2n 12u uic
 linearize vout vin
 let tstep = time*0 + tstep
 set wr_singlescale

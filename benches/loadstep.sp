@@ -12,13 +12,15 @@ vprog iprog 0 pwl(0 0.1m {tstep} 0.1m {tstep+100n} 3m)
 
 .control
 set xtrtol=7
-save vout vin
-tran 0.5n 7u uic
-linearize vout vin
+save vout vin xdut.xcore.xpd.high xdut.xcore.xpd.low
+tran 2n 7u uic
+linearize vout vin xdut.xcore.xpd.high xdut.xcore.xpd.low
+let high = v(xdut.xcore.xpd.high)
+let low = v(xdut.xcore.xpd.low)
 let tstep = time*0 + tstep
 set wr_singlescale
 set wr_vecnames
-wrdata loadstep.txt vin vout tstep
+wrdata loadstep.txt vin vout high low tstep
 .endc
 
 .end

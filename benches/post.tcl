@@ -44,18 +44,25 @@ proc column {waves name} {
     fail "no column $name"
 }
 
-# mean of y over t1..t2
+# time-weighted mean of y over t1..t2, for uneven time steps too
 proc mean_between {time y t1 t2} {
-    set sum 0.0
-    set count 0
+    set area 0.0
+    set span 0.0
+    set previous_t {}
     foreach t $time v $y {
-        if {$t >= $t1 && $t <= $t2} {
-            set sum [expr {$sum + $v}]
-            incr count
+        if {$previous_t ne "" && $t > $t1 && $previous_t < $t2} {
+            set a [expr {max($previous_t, $t1)}]
+            set b [expr {min($t, $t2)}]
+            if {$b > $a} {
+                set area [expr {$area + 0.5 * ($previous_v + $v) * ($b - $a)}]
+                set span [expr {$span + $b - $a}]
+            }
         }
+        set previous_t $t
+        set previous_v $v
     }
-    if {$count == 0} {fail "no samples between $t1 and $t2"}
-    return [expr {$sum / $count}]
+    if {$span <= 0} {fail "no samples between $t1 and $t2"}
+    return [expr {$area / $span}]
 }
 
 proc extremes_between {time y t1 t2} {
@@ -194,6 +201,20 @@ proc wake_from {time vout t_start t_stop} {
     return [list [expr {($last - $t_start) * 1e6}] [expr {($high - $final) * 1000}]]
 }
 
+# detector events between t1 and t2: releases from hold-high and entries into hold-low
+proc detector_events {waves t1 t2} {
+    set time [column $waves time]
+    set vdd [lindex [column $waves vin] end]
+    set level [expr {$vdd / 2}]
+    set high_inverted {}
+    foreach v [column $waves high] {lappend high_inverted [expr {$vdd - $v}]}
+    set releases 0
+    foreach t [rising_edges $time $high_inverted $level $t1] {if {$t <= $t2} {incr releases}}
+    set entries 0
+    foreach t [rising_edges $time [column $waves low] $level $t1] {if {$t <= $t2} {incr entries}}
+    return [list $releases $entries]
+}
+
 proc wake {waves} {
     set time [column $waves time]
     set vout [column $waves vout]
@@ -206,6 +227,12 @@ proc wake {waves} {
     lassign [wake_from $time $vout $t_tmoff [lindex $time end]] wake_us overshoot_mv
     figure wake_after_test_us $wake_us
     figure overshoot_after_test_mv $overshoot_mv
+    lassign [detector_events $waves $t_en $t_tm] releases entries
+    figure releases $releases
+    figure hold_low_entries $entries
+    lassign [detector_events $waves $t_tmoff [lindex $time end]] releases entries
+    figure releases_after_test $releases
+    figure hold_low_entries_after_test $entries
 }
 
 proc iq {waves} {
@@ -224,6 +251,9 @@ proc loadstep {waves} {
     figure undershoot_mv [expr {($before - $low) * 1000}]
     lassign [extremes_between $time $vout [expr {$t_step - 1e-6}] $t_step] low high
     figure ripple_mv [expr {($high - $low) * 1000}]
+    lassign [detector_events $waves $t_step [lindex $time end]] releases entries
+    figure releases $releases
+    figure hold_low_entries $entries
 }
 
 proc loadreg {waves} {
@@ -241,7 +271,10 @@ proc stepring {waves} {
     set t_step [constant $waves tstep]
     set t_end [lindex $time end]
     # one prescaled period of smoothing removes the pump ripple
-    set vout [smooth $time [column $waves vout] [constant $waves tsmooth]]
+    set raw [column $waves vout]
+    lassign [extremes_between $time $raw [expr {$t_step - 1e-6}] $t_step] low high
+    figure ripple_mv [expr {($high - $low) * 1000}]
+    set vout [smooth $time $raw [constant $waves tsmooth]]
     set final [mean_between $time $vout [expr {$t_end - 1e-6}] $t_end]
     figure ring_ratio [ring_ratio $time $vout $final $t_step $t_end]
 }

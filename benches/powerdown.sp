@@ -9,7 +9,7 @@
 .control
 set xtrtol=7
 save vout vin vin#branch
-tran 1n 6.1u uic
+tran 2n 6.1u uic
 let iin = -vin#branch
 
 * a failed measure keeps its old value, so each starts below any real result

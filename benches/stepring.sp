@@ -13,7 +13,7 @@ vprog iprog 0 pwl(0 {iload} {tstep} {iload} {tstep+100n} {1.1*iload})
 .control
 set xtrtol=7
 save vout vin
-tran 0.5n 9u uic
+tran 2n 9u uic
 linearize vout vin
 let tstep = time*0 + tstep
 * one prescaled period at typical, to take the pump ripple out of the extrema

@@ -8,23 +8,23 @@
 .control
 set xtrtol=7
 save vin xdut.ckr xdut.ckf sdo sdv
-tran 1n 58u uic
+tran 2n 36u uic
 
-* vco frequencies over a thousand cycles inside the window
+* vco frequencies over 300 cycles inside the window
 let half = vhalf
 let tr1 = -1
 let tr2 = -1
 let tf1 = -1
 let tf2 = -1
-meas tran tr1 when v(xdut.ckr)=$&half rise=1 td=8u
-meas tran tr2 when v(xdut.ckr)=$&half rise=1001 td=8u
-meas tran tf1 when v(xdut.ckf)=$&half rise=1 td=8u
-meas tran tf2 when v(xdut.ckf)=$&half rise=1001 td=8u
+meas tran tr1 when v(xdut.ckr)=$&half rise=1 td=4u
+meas tran tr2 when v(xdut.ckr)=$&half rise=301 td=4u
+meas tran tf1 when v(xdut.ckf)=$&half rise=1 td=4u
+meas tran tf2 when v(xdut.ckf)=$&half rise=301 td=4u
 if tr1 < 0 or tr2 < 0 or tf1 < 0 or tf2 < 0
   echo "error: a vco frequency measure did not run"
 else
-  let fr = 1000/(tr2 - tr1)
-  let ff = 1000/(tf2 - tf1)
+  let fr = 300/(tr2 - tr1)
+  let ff = 300/(tf2 - tf1)
   let fr_mhz = fr/1e6
   let ff_mhz = ff/1e6
   echo "fr_mhz = $&fr_mhz"

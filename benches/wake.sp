@@ -12,9 +12,11 @@ bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.2)
 
 .control
 set xtrtol=7
-save vout vin xdut.bgood xdut.xcore.q
-tran 0.5n 11u uic
-linearize vout vin xdut.bgood xdut.xcore.q
+save vout vin xdut.bgood xdut.xcore.q xdut.xcore.xpd.high xdut.xcore.xpd.low
+tran 2n 11u uic
+linearize vout vin xdut.bgood xdut.xcore.q xdut.xcore.xpd.high xdut.xcore.xpd.low
+let high = v(xdut.xcore.xpd.high)
+let low = v(xdut.xcore.xpd.low)
 let bgood = v(xdut.bgood)
 let q = v(xdut.xcore.q)
 let ten = time*0 + ten
@@ -22,7 +24,7 @@ let ttm = time*0 + ttm
 let ttmoff = time*0 + ttmoff
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt vin vout bgood q ten ttm ttmoff
+wrdata wake.txt vin vout bgood q high low ten ttm ttmoff
 .endc
 
 .end

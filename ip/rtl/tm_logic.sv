@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 module tm_logic #(
-  // sigma_df = 0.84 MHz at 100 MHz, fast_hot, a first estimate; no mismatch run has set it yet
-  parameter int W = 38,
+  // W = 127 / (4 * sigma_df * 1 us) with sigma_df = 2.58 MHz, the spread of fr - ff over 20 fast_hot
+  // mismatch samples with both inputs at VREF (make window, model/window_samples.txt): 12.3 cycles
+  parameter int W = 12,
   parameter int CW = 14
 ) (
   input  logic clk,

@@ -59,3 +59,7 @@ C {lab_pin.sym} 2120 290 0 1 {name=l29 lab=Y}
 C {lab_pin.sym} 2080 260 0 0 {name=l30 lab=D}
 C {lab_pin.sym} 2120 230 0 1 {name=l31 lab=p1}
 C {lab_pin.sym} 2120 260 0 1 {name=l32 lab=VIN}
+C {sg13g2_pr/cap_cpara.sym} 800 -400 0 0 {name=CW1 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 800 -430 0 1 {name=lcw1 lab=Y}
+C {lab_pin.sym} 800 -370 0 1 {name=lcw2 lab=VSS}
+T {output wire estimate} 830 -410 0 0 0.2 0.2 {}

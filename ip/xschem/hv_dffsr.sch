@@ -170,3 +170,11 @@ C {lab_pin.sym} 680.0 1560.0 0 0 {name=l102 lab=CK}
 C {lab_pin.sym} 720.0 1530.0 0 1 {name=l103 lab=slave}
 C {lab_pin.sym} 720.0 1560.0 0 1 {name=l104 lab=VIN}
 T {feedback, minimum} 830 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 -400 0 0 {name=CW1 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 800 -430 0 1 {name=lcw1 lab=Q}
+C {lab_pin.sym} 800 -370 0 1 {name=lcw2 lab=VSS}
+T {output wire estimate} 830 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 -400 0 0 {name=CW2 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 1000 -430 0 1 {name=lcw3 lab=QB}
+C {lab_pin.sym} 1000 -370 0 1 {name=lcw4 lab=VSS}
+T {output wire estimate} 1030 -410 0 0 0.2 0.2 {}

@@ -20,3 +20,7 @@ C {lab_pin.sym} 720 -30 0 1 {name=l5 lab=Y}
 C {lab_pin.sym} 680 0 0 0 {name=l6 lab=A}
 C {lab_pin.sym} 720 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 -400 0 0 {name=CW1 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 800 -430 0 1 {name=lcw1 lab=Y}
+C {lab_pin.sym} 800 -370 0 1 {name=lcw2 lab=VSS}
+T {output wire estimate} 830 -410 0 0 0.2 0.2 {}

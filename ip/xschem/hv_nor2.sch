@@ -33,3 +33,7 @@ C {lab_pin.sym} 2120 30 0 1 {name=l13 lab=Y}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 lab=B}
 C {lab_pin.sym} 2120 -30 0 1 {name=l15 lab=Y_p0}
 C {lab_pin.sym} 2120 0 0 1 {name=l16 lab=VIN}
+C {sg13g2_pr/cap_cpara.sym} 800 -400 0 0 {name=CW1 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 800 -430 0 1 {name=lcw1 lab=Y}
+C {lab_pin.sym} 800 -370 0 1 {name=lcw2 lab=VSS}
+T {output wire estimate} 830 -410 0 0 0.2 0.2 {}

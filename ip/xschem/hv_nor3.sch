@@ -46,3 +46,7 @@ C {lab_pin.sym} 720 290 0 1 {name=l21 lab=Y}
 C {lab_pin.sym} 680 260 0 0 {name=l22 lab=C}
 C {lab_pin.sym} 720 230 0 1 {name=l23 lab=Y_p1}
 C {lab_pin.sym} 720 260 0 1 {name=l24 lab=VIN}
+C {sg13g2_pr/cap_cpara.sym} 800 -400 0 0 {name=CW1 model=cparasitic spiceprefix=X C=2f}
+C {lab_pin.sym} 800 -430 0 1 {name=lcw1 lab=Y}
+C {lab_pin.sym} 800 -370 0 1 {name=lcw2 lab=VSS}
+T {output wire estimate} 830 -410 0 0 0.2 0.2 {}

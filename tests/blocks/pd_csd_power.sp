@@ -31,7 +31,7 @@ cqb QB 0 10f
 
 .control
 set num_threads=1
-save Q vpd mta mtb vpr#branch vpf#branch vpd#branch
+save Q vpd mta mtb vpr#branch vpf#branch vpd#branch xpd.setb xpd.resetb
 run
 let vdd = v(vpd)[0]
 let ta = v(mta)[0]
@@ -44,6 +44,11 @@ let current_prescale_r = -ir*1e6
 let current_prescale_f = -if*1e6
 let current_pd_csd = -id*1e6
 let duty = qa/vdd
+let th = vdd/2
+meas tran set_pulse trig v(xpd.setb) val=$&th fall=1 from=$&ta targ v(xpd.setb) val=$&th rise=1 from=$&ta
+meas tran reset_pulse trig v(xpd.resetb) val=$&th fall=1 from=$&ta targ v(xpd.resetb) val=$&th rise=1 from=$&ta
+echo "set_pulse = $&set_pulse"
+echo "reset_pulse = $&reset_pulse"
 echo "current_prescale_r = $&current_prescale_r"
 echo "current_prescale_f = $&current_prescale_f"
 echo "current_pd_csd = $&current_pd_csd"

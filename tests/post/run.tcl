@@ -116,15 +116,20 @@ proc wake_rows {} {
             set u [expr {($t - 8.5e-6) / 0.1e-6}]
             set v [expr {1.2 - (1.2 - $low) * exp(-($t - 7e-6) / 0.25e-6) + 0.03 * exp(-$u * $u)}]
         }
-        lappend rows [list $t 1.65 $v 0 0 0.2e-6 6e-6 7e-6]
+        # hold-high from the wake until 1 us and again from test mode until 8 us
+        set high [expr {$t < 1e-6 || ($t >= 6e-6 && $t < 8e-6) ? 1.65 : 0.0}]
+        lappend rows [list $t 1.65 $v 0 0 $high 0 0.2e-6 6e-6 7e-6]
     }
     return $rows
 }
-set figures [run_post wake [write_waves wake_known {time vin vout bgood q ten ttm ttmoff} [wake_rows]]]
+set figures [run_post wake [write_waves wake_known {time vin vout bgood q high low ten ttm ttmoff} [wake_rows]]]
 expect_figure "wake from EN" $figures wake_us 1.956 0.003
 expect_figure "wake overshoot" $figures overshoot_mv 0.0 0.1
 expect_figure "wake after test mode" $figures wake_after_test_us 1.5417 0.003
 expect_figure "overshoot after test mode" $figures overshoot_after_test_mv 28.8 0.3
+expect_figure "one release after EN" $figures releases 1 0
+expect_figure "one release after test mode" $figures releases_after_test 1 0
+expect_figure "no hold-low after EN" $figures hold_low_entries 0 0
 
 # load step: a 80 mV dip after the step at 5 us, 2 mV of ripple before it
 proc step_rows {depth} {
@@ -133,13 +138,16 @@ proc step_rows {depth} {
         set t [expr {$i * 1e-9}]
         set v [expr {1.2 + 0.001 * sin(2 * acos(-1) * $t / 320e-9)}]
         if {$t > 5e-6} {set v [expr {$v - $depth * ($t - 5e-6) / 0.1e-6 * exp(1 - ($t - 5e-6) / 0.1e-6)}]}
-        lappend rows [list $t 1.65 $v 5e-6]
+        # a slip into hold-low at 5.2 us that releases at 5.5 us
+        set low [expr {$t >= 5.2e-6 && $t < 5.5e-6 ? 1.65 : 0.0}]
+        lappend rows [list $t 1.65 $v 0 $low 5e-6]
     }
     return $rows
 }
-set figures [run_post loadstep [write_waves step_known {time vin vout tstep} [step_rows 0.08]]]
+set figures [run_post loadstep [write_waves step_known {time vin vout high low tstep} [step_rows 0.08]]]
 expect_figure "loadstep undershoot" $figures undershoot_mv 81.0 1.2
 expect_figure "loadstep ripple" $figures ripple_mv 2.0 0.1
+expect_figure "loadstep hold-low entry" $figures hold_low_entries 1 0
 
 # load regulation: 12 mV lower after the step at 6 us
 proc reg_rows {drop} {
@@ -173,12 +181,14 @@ proc ring_rows {sign ratio} {
 }
 set figures [run_post stepring [write_waves ring_down {time vin vout tstep tsmooth} [ring_rows 1 0.25]]]
 expect_figure "ring ratio, dip first" $figures ring_ratio 0.25 0.02
+expect_figure "ring ripple" $figures ripple_mv 0.0 0.01
 set figures [run_post stepring [write_waves ring_up {time vin vout tstep tsmooth} [ring_rows -1 0.25]]]
 expect_figure "ring ratio, peak first" $figures ring_ratio 0.25 0.02
 set figures [run_post stepring [write_waves ring_half {time vin vout tstep tsmooth} [ring_rows 1 0.5]]]
 expect_figure "ring ratio, half" $figures ring_ratio 0.5 0.03
 
-# serial code, MSB first: -5 is 11111011 and +5 is 00000101; fr - ff = 0.1 MHz gives 3.8 LSB at W 38
+# serial code, MSB first: -5 is 11111011 and +5 is 00000101; fr - ff = 0.1 MHz gives 1.2 LSB at the
+# RTL's W of 12
 proc serial_rows {code} {
     set bits {}
     set value [expr {$code & 0xff}]
@@ -195,10 +205,10 @@ proc serial_rows {code} {
 }
 set figures [run_post testmode [write_waves code_minus5 {time sdo sdv fr_hz ff_hz} [serial_rows -5]]]
 expect_figure "code -5" $figures code_lsb -5 0
-expect_figure "code -5 against 3.8" $figures code_err_lsb -8.8 0.01
+expect_figure "code -5 against 1.2" $figures code_err_lsb -6.2 0.01
 set figures [run_post testmode [write_waves code_plus5 {time sdo sdv fr_hz ff_hz} [serial_rows 5]]]
 expect_figure "code +5" $figures code_lsb 5 0
-expect_figure "expected code" $figures expected_lsb 3.8 0.01
+expect_figure "expected code" $figures expected_lsb 1.2 0.01
 
 # missing and garbled inputs must be refused
 expect_failure "missing file" [run_post dc [file join $work no_such_file.txt]] "no waveform file"
