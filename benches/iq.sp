@@ -16,11 +16,11 @@ save vout vin vin#branch
 tran 2n 10u uic
 linearize vout vin vin#branch
 let iin = -vin#branch
-let tstep = time*0 + tstep
+let step_at = time*0 + tstep
 let tsmooth = time*0 + 300n
 set wr_singlescale
 set wr_vecnames
-wrdata iq.txt vin vout iin tstep tsmooth
+wrdata iq.txt vin vout iin step_at tsmooth
 .endc
 
 .end

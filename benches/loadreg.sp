@@ -15,10 +15,10 @@ set xtrtol=7
 save vout vin
 tran 2n 12u uic
 linearize vout vin
-let tstep = time*0 + tstep
+let step_at = time*0 + tstep
 set wr_singlescale
 set wr_vecnames
-wrdata loadreg.txt vin vout tstep
+wrdata loadreg.txt vin vout step_at
 .endc
 
 .end

@@ -17,10 +17,10 @@ tran 2n 7u uic
 linearize vout vin xdut.xcore.xpd.high xdut.xcore.xpd.low
 let high = v(xdut.xcore.xpd.high)
 let low = v(xdut.xcore.xpd.low)
-let tstep = time*0 + tstep
+let step_at = time*0 + tstep
 set wr_singlescale
 set wr_vecnames
-wrdata loadstep.txt vin vout high low tstep
+wrdata loadstep.txt vin vout high low step_at
 .endc
 
 .end

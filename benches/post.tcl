@@ -218,9 +218,9 @@ proc detector_events {waves t1 t2} {
 proc wake {waves} {
     set time [column $waves time]
     set vout [column $waves vout]
-    set t_en [constant $waves ten]
-    set t_tm [constant $waves ttm]
-    set t_tmoff [constant $waves ttmoff]
+    set t_en [constant $waves en_at]
+    set t_tm [constant $waves tm_at]
+    set t_tmoff [constant $waves tmoff_at]
     lassign [wake_from $time $vout $t_en $t_tm] wake_us overshoot_mv
     figure wake_us $wake_us
     figure overshoot_mv $overshoot_mv
@@ -237,7 +237,7 @@ proc wake {waves} {
 
 proc iq {waves} {
     set time [column $waves time]
-    set t_step [constant $waves tstep]
+    set t_step [constant $waves step_at]
     figure iq_ua [expr {[mean_between $time [column $waves iin] [expr {$t_step - 1e-6}] $t_step] * 1e6}]
     stepring $waves
 }
@@ -245,7 +245,7 @@ proc iq {waves} {
 proc loadstep {waves} {
     set time [column $waves time]
     set vout [column $waves vout]
-    set t_step [constant $waves tstep]
+    set t_step [constant $waves step_at]
     set before [mean_between $time $vout [expr {$t_step - 0.5e-6}] $t_step]
     lassign [extremes_between $time $vout $t_step [lindex $time end]] low high
     figure undershoot_mv [expr {($before - $low) * 1000}]
@@ -259,7 +259,7 @@ proc loadstep {waves} {
 proc loadreg {waves} {
     set time [column $waves time]
     set vout [column $waves vout]
-    set t_step [constant $waves tstep]
+    set t_step [constant $waves step_at]
     set t_end [lindex $time end]
     set light [mean_between $time $vout [expr {$t_step - 1e-6}] $t_step]
     set heavy [mean_between $time $vout [expr {$t_end - 1e-6}] $t_end]
@@ -268,7 +268,7 @@ proc loadreg {waves} {
 
 proc stepring {waves} {
     set time [column $waves time]
-    set t_step [constant $waves tstep]
+    set t_step [constant $waves step_at]
     set t_end [lindex $time end]
     # one prescaled period of smoothing removes the pump ripple
     set raw [column $waves vout]

@@ -15,12 +15,12 @@ set xtrtol=7
 save vout vin
 tran 2n 9u uic
 linearize vout vin
-let tstep = time*0 + tstep
+let step_at = time*0 + tstep
 * one prescaled period at typical, to take the pump ripple out of the extrema
 let tsmooth = time*0 + 300n
 set wr_singlescale
 set wr_vecnames
-wrdata stepring.txt vin vout tstep tsmooth
+wrdata stepring.txt vin vout step_at tsmooth
 .endc
 
 .end

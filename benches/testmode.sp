@@ -29,9 +29,11 @@ else
   let ff_mhz = ff/1e6
   echo "fr_mhz = $&fr_mhz"
   echo "ff_mhz = $&ff_mhz"
+  set fr_value = $&fr
+  set ff_value = $&ff
   linearize sdo sdv
-  let fr_hz = time*0 + fr
-  let ff_hz = time*0 + ff
+  let fr_hz = time*0 + $fr_value
+  let ff_hz = time*0 + $ff_value
   set wr_singlescale
   set wr_vecnames
   wrdata testmode.txt sdo sdv fr_hz ff_hz

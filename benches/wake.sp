@@ -19,12 +19,12 @@ let high = v(xdut.xcore.xpd.high)
 let low = v(xdut.xcore.xpd.low)
 let bgood = v(xdut.bgood)
 let q = v(xdut.xcore.q)
-let ten = time*0 + ten
-let ttm = time*0 + ttm
-let ttmoff = time*0 + ttmoff
+let en_at = time*0 + ten
+let tm_at = time*0 + ttm
+let tmoff_at = time*0 + ttmoff
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt vin vout bgood q high low ten ttm ttmoff
+wrdata wake.txt vin vout bgood q high low en_at tm_at tmoff_at
 .endc
 
 .end

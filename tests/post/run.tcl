@@ -122,7 +122,7 @@ proc wake_rows {} {
     }
     return $rows
 }
-set figures [run_post wake [write_waves wake_known {time vin vout bgood q high low ten ttm ttmoff} [wake_rows]]]
+set figures [run_post wake [write_waves wake_known {time vin vout bgood q high low en_at tm_at tmoff_at} [wake_rows]]]
 expect_figure "wake from EN" $figures wake_us 1.956 0.003
 expect_figure "wake overshoot" $figures overshoot_mv 0.0 0.1
 expect_figure "wake after test mode" $figures wake_after_test_us 1.5417 0.003
@@ -144,7 +144,7 @@ proc step_rows {depth} {
     }
     return $rows
 }
-set figures [run_post loadstep [write_waves step_known {time vin vout high low tstep} [step_rows 0.08]]]
+set figures [run_post loadstep [write_waves step_known {time vin vout high low step_at} [step_rows 0.08]]]
 expect_figure "loadstep undershoot" $figures undershoot_mv 81.0 1.2
 expect_figure "loadstep ripple" $figures ripple_mv 2.0 0.1
 expect_figure "loadstep hold-low entry" $figures hold_low_entries 1 0
@@ -159,9 +159,9 @@ proc reg_rows {drop} {
     }
     return $rows
 }
-set figures [run_post loadreg [write_waves reg_known {time vin vout tstep} [reg_rows 0.012]]]
+set figures [run_post loadreg [write_waves reg_known {time vin vout step_at} [reg_rows 0.012]]]
 expect_figure "loadreg drop" $figures drop_mv 12.0 0.1
-set figures [run_post loadreg [write_waves reg_rise {time vin vout tstep} [reg_rows -0.012]]]
+set figures [run_post loadreg [write_waves reg_rise {time vin vout step_at} [reg_rows -0.012]]]
 expect_figure "loadreg rise" $figures drop_mv -12.0 0.1
 
 # ring: a damped 1 MHz ring whose second extremum is a quarter of the first, both signs
@@ -179,12 +179,12 @@ proc ring_rows {sign ratio} {
     }
     return $rows
 }
-set figures [run_post stepring [write_waves ring_down {time vin vout tstep tsmooth} [ring_rows 1 0.25]]]
+set figures [run_post stepring [write_waves ring_down {time vin vout step_at tsmooth} [ring_rows 1 0.25]]]
 expect_figure "ring ratio, dip first" $figures ring_ratio 0.25 0.02
 expect_figure "ring ripple" $figures ripple_mv 0.0 0.01
-set figures [run_post stepring [write_waves ring_up {time vin vout tstep tsmooth} [ring_rows -1 0.25]]]
+set figures [run_post stepring [write_waves ring_up {time vin vout step_at tsmooth} [ring_rows -1 0.25]]]
 expect_figure "ring ratio, peak first" $figures ring_ratio 0.25 0.02
-set figures [run_post stepring [write_waves ring_half {time vin vout tstep tsmooth} [ring_rows 1 0.5]]]
+set figures [run_post stepring [write_waves ring_half {time vin vout step_at tsmooth} [ring_rows 1 0.5]]]
 expect_figure "ring ratio, half" $figures ring_ratio 0.5 0.03
 
 # serial code, MSB first: -5 is 11111011 and +5 is 00000101; fr - ff = 0.1 MHz gives 1.2 LSB at the

@@ -45,3 +45,59 @@ When VIN rose with ENH already high, the start latch of the beta multiplier powe
 both ramps. The latch is preset only while ENH is low. The inverter that sets the latch was made
 weaker than its keeper, so the latch powers up in the "not started" state, and the bias starts on
 1 us and 100 us ramps at -20 and 85 C at every process corner.
+
+## VCO pair mismatch far above its budget (open)
+The fast_hot mismatch run of the VCO pair with both inputs at VREF (make window, 20 samples) gave
+a spread of fr - ff of 2.58 MHz, about 4.7% of f0, against the plan's 0.5%. The current mirrors
+that set each ring's frequency are small: the fixed share of gm_vco is a 7/2 um PMOS, and the
+starve devices of each stage are 2.6/2 um NMOS and 10.6/2 um PMOS. Two resizes were simulated and
+reverted. Lengthening every starve device and the control diodes to 20 um put them in strong
+inversion and moved f0 to 146 MHz at typical. Nine times the area at the same W/L (l = 6 um), with
+the fixed share at l = 10 um, dropped f0 to 14 MHz at slow_cold, because the fixed share no longer
+had the length of the bias unit that it mirrors and its current fell. The first-cut sizes stand, W
+of the test mode was derived from the measured spread (12 cycles), and the accuracy row is expected
+to fail until the mirrors are resized with matched lengths.
+
+## Simulator tolerance
+With reltol = 1e-3 every full-circuit bench stopped with "timestep too small" between 0.82 and
+0.97 us, around the release of the wake precharge, on varying nodes (VREF, ENH, TM). rshunt, gmin
+and the trapezoidal method did not help. reltol = 2e-4 passes that point; reltol = 1e-4 costs more
+than six times as much CPU time.
+
+## Prescaler stuck at its fourth bit
+The prescaler did not count, because its output flip-flop never toggled. SPICE names are not case
+sensitive, so the internal slave node `s` of hv_dffsr was the same net as its set pin `S`. The node
+was renamed `slave`.
+
+## Detector stepped to hold-low after every preset
+A preset cleared the SR latch, and the first edge after a preset comes from vco_f, so the detector
+counted two resets in a row and stepped down. A release now sets the latch, and only RUN low clears
+it, so q restarts high and the duty starts at 50%.
+
+## Hold-high set again after its release
+The vco_r edge made by the release preset reached the hold-high flip-flop after its reset had
+ended, because the release pulse lasted about 2 ns. Two inverters of l = 3 um in the preset chain
+stretch the release pulse to about 9 ns.
+
+## Latch ignored the edge pulses
+Set and reset pulses of 0.25 to 0.55 ns were shorter than the flip time of minimum three-input
+NAND gates driving five loads. The latch gates are now discrete devices (NMOS 1 um, PMOS 0.5 um
+wide), and the pulse generators use l = 3 um inverters, which gives pulses of 2.2 to 3.2 ns. That
+is above the plan's 1 ns; shorter pulses did not flip the latch.
+
+## gmz offset from short and unequal mirrors
+The first gmz pair at l = 0.5 um had an offset sigma of 1.1 mV, twice the Pelgrom estimate,
+because the length mismatch of the kit dominates at short channels; the pair moved to
+240/1 um. A half-width NMOS copy gave a 2.8% ratio error and a systematic offset of 1.4 to 1.7 mV;
+whole-unit copies bring it to 0.2 mV.
+
+## Constant columns of the waveform files lost
+wrdata refused to write a column that a deck computed from a parameter of the same name
+(`let tstep = time*0 + tstep`): it took the one-point parameter vector in place of the new one
+and reported unequal lengths, so the load-step run wrote no data after a complete simulation.
+The columns now carry their own names (step_at, en_at, tm_at, tmoff_at).
+
+## Benches stopped at the default time limit
+The first typical runs of every full-circuit bench were stopped by signoff after 30 minutes. A
+full-circuit microsecond takes one to three CPU-minutes with the hv logic of the core, so the
+configuration sets patience = 3.

@@ -31,8 +31,8 @@ One adc_bridge vector with both thresholds at vdig/2 feeds d_cosim, which runs
 build/rtl/tm_logic.vvp in Icarus (simulation="ivlng"), and one dac_bridge vector drives SDO and SDV
 to vdig through 1 kOhm. The vvp path is written as $ROOT/build/rtl/tm_logic.vvp. signoff replaces
 $ROOT by the project root in every deck and included file, and plain ngspice does not, so a run
-outside signoff needs a copy with the path filled in. `make -f Makefile.rtl rtl` builds the vvp,
-and `make -f Makefile.rtl rtl-reset` runs the reset test.
+outside signoff needs a copy with the path filled in. `make rtl` builds the vvp,
+and `make rtl-reset` runs the reset test.
 
 ## Results
 
@@ -47,8 +47,11 @@ and `make -f Makefile.rtl rtl-reset` runs the reset test.
 | lshift_dn VDIG current, enabled | 3.1 uA (3.6 uA at fast_hot) | lshift_dn alone, slow_cold |
 | lshift_dn Y while disabled | static at VDIG | lshift_dn alone, both corners |
 
-The fast_hot bench of 64 us took 9.5 minutes on one thread. W = 38 still comes from the estimate
-sigma_df = 0.84 MHz. No mismatch run has been fed to model/window.tcl yet.
+The rows above the last paragraph were taken with W = 38, from the first estimate of sigma_df. The
+fast_hot bench of 64 us took 9.5 minutes on one thread. `make window` has since run 20 fast_hot
+mismatch samples of the VCO pair with both inputs at VREF (model/window_samples.txt) and gave
+sigma_df = 2.58 MHz, so W is now 12. The VCO mismatch behind that spread is far above the plan's
+0.5%, and the design review records it.
 
 ## Failures met
 
