@@ -5,8 +5,9 @@ LEAVES := bias gm_vco vco prescale pd_csd cp gmz loopfilter pass divider lshift_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SCHEMATICS := $(wildcard ip/xschem/*.sch ip/xschem/*.sym)
 CONFIG := signoff/buktick.toml
+TYPICAL := dc wake loadstep
 
-.PHONY: all netlists rtl rtl-reset tests regulator signoff check clean window
+.PHONY: all netlists rtl rtl-reset tests regulator signoff check clean window $(TYPICAL:%=typical-%)
 
 all: netlists rtl
 
@@ -35,12 +36,14 @@ rtl-reset: build/rtl/tm_logic_reset_tb.vvp
 	vvp -n $< | tee build/rtl/reset.log
 	@grep -q '^reset_unknown = 0$$' build/rtl/reset.log
 
-# the regulator at typical, with its wake-up and load-step plots
-regulator: all
-	signoff sim $(CONFIG) dc --corner typical
-	signoff sim $(CONFIG) wake --corner typical
-	signoff sim $(CONFIG) loadstep --corner typical
+# the regulator at typical, with its wake-up and load-step plots; the three runs are independent,
+# so make -j3 runs them side by side
+
+regulator: $(TYPICAL:%=typical-%)
 	tclsh benches/plot.tcl build/plots
+
+typical-%: all
+	signoff sim $(CONFIG) $* --corner typical
 
 # tests of the project's own measurement code and logic
 tests: all rtl-reset

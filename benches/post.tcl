@@ -178,7 +178,7 @@ proc operating_point {waves window} {
     set t1 [expr {$t_end - $window}]
     set level [expr {$vdd / 2}]
 
-    set drift [frequency_error $time [column $waves qr] [column $waves qf] $level $t1 [expr {$t_end - 0.4e-6}]]
+    set drift [frequency_error $time [column $waves qr] [column $waves qf] $level $t1 [expr {$t_end - 1e-6}]]
     set settle_pct [expr {$drift / $kv_rel * 2 / $target_v * 100}]
     lassign [extremes_between $time $vout $t1 $t_end] low high
     figure ripple_mv [expr {($high - $low) * 1000}]

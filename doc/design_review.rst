@@ -18,7 +18,71 @@ Findings of the plan review
      - severity
      - fix
      - covering run and figure
-R_ROWS
+   * - R1
+     - 5 mA at typical: charge-pump pulses step VG by Icp·Rz and give 27 to 40 mV of ripple at VOUT
+     - fatal
+     - the pump drives LF, the CLF side of Rz, so CLF integrates its pulses
+     - dc at 1 mA, typical: 7.1 mV peak to peak; stepring at 5 mA, typical: 13.4 mV before the step
+   * - R2
+     - divider-only load at typical: the loop crosses below its zeros and oscillates, so iq has no settled value
+     - fatal
+     - prescalers of 16 ahead of pd_csd, a 40 kOhm divider (about 30 uA) as the minimum load
+     - iq at typical: 112.1 uA with a ring ratio of 0.056 after a 3 uA step at the divider-only load
+   * - R3
+     - after a wake a two-state detector flips between hold-high and hold-low and rings VOUT at 1 MHz
+     - fatal
+     - saturating three-state detector, two like edges step it one state, preset to hold-high
+     - wake at typical: 1 release from hold-high and 0 entries into hold-low; load step at typical: 1 releases and 0 hold-low entries; block bench tests/blocks/pd_csd_loop.sp
+   * - R4
+     - power-down at fast_hot: VG at VIN against a precharged CLF drives 0.26 mA through Rz
+     - fatal
+     - no precharge while off, VG and LF both held at VIN when off
+     - powerdown at fast_hot: 0.021 uA; VOUT falls from 1.77 V to 0.096 V in 6 us
+   * - R5
+     - iq at typical reaches 153 uA with a PMOS-input gmz at 1 mS
+     - fatal
+     - Gz 0.6 mS on about 60 uA, Rz 4 kOhm, CLF 133 pF, Icp 5 uA
+     - iq at typical: 112.1 uA against 150 uA; gmz alone 41 uA and 0.58 mS (tests/blocks/gmz_tb.sp)
+   * - R6
+     - 5 mA at slow_cold: the FB node's pole falls under the crossover and margin drops to 30 to 43 deg
+     - serious
+     - 40 kOhm divider with cap_cmim across both legs, C_top = C_bot + C_FB
+     - stepring at 5 mA, typical: ring ratio 0.012; the slow corners and pm_heavy_deg are not run yet
+   * - R7
+     - rhigh matching gives 14.6 mV at FB at 3 sigma for minimum-width legs
+     - serious
+     - legs of about 446 um2 each
+     - accuracy over 30 samples is not run yet; the VCO pair's own spread (2.58 MHz at fast_hot, make window) already exceeds the budget
+   * - R8
+     - at 3 sigma the pump's range is smaller than what it must cancel, so q sits at its limit
+     - serious
+     - Icp 5 uA with a range of 4.5 uA, gmz offset held near 1 mV sigma
+     - dc at typical: duty of q 52.1%; the duty over the accuracy samples is not run yet
+   * - R9
+     - testmode at fast_hot with W from typical spans only 2 sigma, so samples saturate
+     - serious
+     - W from a fast-corner mismatch run
+     - make window: sigma of fr - ff 2.58 MHz over 20 fast_hot samples, W = 12
+   * - R10
+     - the testmode row had no samples and could not show a sign or scale error
+     - serious
+     - the row runs two mismatch samples at every corner
+     - testmode at typical, samples 1 and 2: code error TM1 and TM2 LSB
+   * - R11
+     - the test-mode deck is the critical path of CI
+     - serious
+     - W and settle shortened, accuracy started near its operating point, minutes on the bench
+     - run times at typical are in the table of bench costs below; CI was not run whole
+   * - R12
+     - wake at typical and slow_cold: release from hold-high waits 0 to N VCO cycles, VOUT runs 3.3% high
+     - fatal
+     - the leading prescaler is held while the detector holds, both preset half a count apart on release, LF precharged during the bias start
+     - wake at typical: 0.51 us to 2%, 419 mV overshoot, 1 release; after test mode 1.31 us, 6.4 mV, 1 release; slow_cold not run yet
+   * - R13
+     - the zeros are a complex pair with damping 0.45, ring ratios 0.37 to 0.65
+     - fatal
+     - N = 16 and Icp = 5 uA
+     - stepring at typical: 0.012 at 0.1 mA, 0.012 at 5 mA; iq's ring ratio at the divider-only load 0.056
 
 Cases of the second reading
 ---------------------------
@@ -31,4 +95,71 @@ Cases of the second reading
      - failing case
      - state
      - what was done and the run that shows it
-S_ROWS
+   * - 1
+     - at slow_cold with the divider as the only load, a series switch between Rz and VG conducts neither through its NMOS nor its PMOS, and the loop loses its zero
+     - fixed
+     - The series switch is removed and Rz joins VG to LF directly. During wake LF is held by a diode-connected pass replica (13 of the pass device's 50 fingers) switched at its source, with a 250 uA sink on LF, so it also carries the current through Rz. LF alone moves 90 mV when 115 uA flows through Rz (loopfilter with VG forced to 0.3 V, typical). The proportional loop with LF released, divider-only load, slow_cold, settles to 1.198 V with VG and LF moving together and no ringing (gmz, loopfilter, pass, divider and cload with bias, scratch run). The same run shows 180 mV of overshoot at the end of the precharge with no load, because the replica holds LF at the 1 mA gate voltage; that part stays open and is listed.
+   * - 2
+     - with EN low or in test mode nothing pulls VOUT down, so pass leakage charges it toward VIN
+     - fixed
+     - An hv NMOS in series with 10 kOhm of rppd discharges VOUT whenever the loop is not armed (off and test). The powerdown bench starts VOUT at 1.2 V; the VIN ramp of the bench lifts it to 1.77 V, and it falls to 0.096 V by 6 us at fast_hot, with 0.021 uA from VIN.
+   * - 3
+     - in hold-high the leading prescaler is stopped, two trailing edges step the detector down, and the pump loses full output while the error persists
+     - fixed
+     - pd_csd holds the leading prescaler only at its terminal count, restarts it at the next trailing edge, and releases the hold only when a trailing edge arrives before that terminal count. The block bench tests/blocks/pd_csd_loop.sp with vco_r 2% fast shows no falling edge of q through 16.5 prescaled periods of hold-high, and one release at the reversal (slow_cold).
+   * - 4
+     - the accuracy bench reads VOUT before the slow loop has settled, so it understates the mismatch error and the duty of q
+     - fixed
+     - The post-processing of dc and accuracy measures fr - ff from the drift of the prescaled phase over the reading window and refuses the reading, with no figure, unless it is under 0.1% of VOUT. tests/post/run.tcl checks that a 0.5% frequency error is refused with its sign. dc at typical read 0.0009% and was accepted. A run that has not settled fails rather than being extended.
+
+Runs behind the figures
+-----------------------
+
+Every figure above comes from one run of `signoff sim signoff/buktick.toml BENCH --corner typical`
+(powerdown at fast_hot) on 22 December 2026, with reltol = 2e-4 and a 2 ns maximum step, except
+where the row names a block bench or the window run. The wake run had EN at 0.2 us and test mode
+from 6 to 7 us; the bench now waits until 3 us. The first wake overshoots by 419 mV while LF is
+precharged and the bias is still starting, which is a new finding and stays open. The load step
+shows that without a class-AB output gmz cannot pull VG down fast enough: VOUT falls to 0.12 V and
+recovers in about 1.5 us. The slow and fast corners of the transistor rows, the 30 accuracy
+samples and the loop gain were not run in this session.
+
+Cost of one run of each bench
+-----------------------------
+
+Wall-clock times of the typical runs above, read to the nearest check of about five minutes, with
+nine runs sharing eight cores; each run used about 90% of a core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - simulated time
+     - run time
+   * - dc
+     - 8 us
+     - about 25 min
+   * - wake
+     - 11 us
+     - about 35 min
+   * - loadstep
+     - 7 us
+     - about 20 min
+   * - loadreg
+     - 12 us
+     - about 30 min
+   * - stepring (each load)
+     - 9 us
+     - about 30 min
+   * - iq
+     - 10 us
+     - about 30 min
+   * - testmode (each sample)
+     - 36 us
+     - TMTIME
+   * - powerdown (fast_hot)
+     - 6 us
+     - 0.5 min
+   * - biasstart (bias alone, two temperatures)
+     - 6 us
+     - 5 s

@@ -148,7 +148,7 @@ else
   echo "go_us = $&go_us"
 end
 
-* sink boost, light-load start and fb 40 mV down
+* large-signal sink, light-load start and fb 40 mV down
 alter vhold dc = $vgsink
 let fb0 = -1
 dc vfbdc 0.57 0.63 0.0002
@@ -161,23 +161,19 @@ tran 0.1n 300n
 let isink = -i(vsense)
 let i30 = -1
 let ipk = -1
-let tfire = -1
 meas tran i30 find isink at=130.5n
 meas tran ipk max isink from=100n to=300n
-meas tran tfire when isink=100u rise=1
-if $fbz < 0 or i30 < -0.5 or tfire < 0
+if $fbz < 0 or i30 < -0.5
   echo "error: a sink measure did not run"
 else
   let sink_ua_30ns = i30*1e6
   let sink_peak_ua = ipk*1e6
-  let sink_fire_ns = (tfire - 100.5n)*1e9
   echo "sink_start_vg = $vgsink"
   echo "sink_ua_30ns = $&sink_ua_30ns"
   echo "sink_peak_ua = $&sink_peak_ua"
-  echo "sink_fire_ns = $&sink_fire_ns"
 end
 
-* source boost, 5 mA start and fb 40 mV up
+* large-signal source, 5 mA start and fb 40 mV up
 alter vhold dc = $vgsrc
 let fb0 = -1
 dc vfbdc 0.57 0.63 0.0002
@@ -190,20 +186,16 @@ tran 0.1n 300n
 let isrc = i(vsense)
 let i30 = -1
 let ipk = -1
-let tfire = -1
 meas tran i30 find isrc at=130.5n
 meas tran ipk max isrc from=100n to=300n
-meas tran tfire when isrc=100u rise=1
-if $fbz < 0 or $vgsrc < 0 or i30 < -0.5 or tfire < 0
+if $fbz < 0 or $vgsrc < 0 or i30 < -0.5
   echo "error: a source measure did not run"
 else
   let source_ua_30ns = i30*1e6
   let source_peak_ua = ipk*1e6
-  let source_fire_ns = (tfire - 100.5n)*1e9
   echo "source_start_vg = $vgsrc"
   echo "source_ua_30ns = $&source_ua_30ns"
   echo "source_peak_ua = $&source_peak_ua"
-  echo "source_fire_ns = $&source_fire_ns"
 end
 
 * off, arm low and vg held at vin

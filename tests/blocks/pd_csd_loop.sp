@@ -1,5 +1,8 @@
 * pd_csd with both prescalers: start, linear duty, cycle slips
 
+* ring frequency; 100 MHz is the fast end of the VCO range
+.param fck=100e6
+
 * clock plan in cycles of fck, vco_r steps against a fixed vco_f
 .param tck={1/fck} tpre={16*tck} trun={40*tck} theta=0.1 nup=30 ndn=40
 .param fup={fck*1.02} fdn={fck*0.98}

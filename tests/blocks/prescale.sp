@@ -1,5 +1,8 @@
 * prescale: divide ratio, half-count preset, hold at the terminal count
 
+* ring frequency; 100 MHz is the fast end of the VCO range
+.param fck=100e6
+
 .param tck={1/fck} tpre={3.3*tck} thold={40.3*tck} trel={80.2*tck} tend={100*tck}
 
 vdrv vdrv 0 {vdd}

@@ -28,7 +28,37 @@ as a signed 8-bit code, from SystemVerilog logic on the 1.2 V digital supply.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the first-cut transistor circuit at the typical corner (tt, VIN 1.65 V, 27 C), each from
+one run of `signoff sim signoff/buktick.toml BENCH --corner typical` on 22 December 2026 unless the
+row says otherwise. The other corners, the accuracy samples, the model and the flow have not been
+run; signoff/pending lists every open row with its reason.
+
+| row | limit | figure | run | state |
+|---|---|---|---|---|
+| vout_typical_pct | within 1 % | -0.086 % | dc (settled to 0.0009 %, duty of q 52 %) | met |
+| vout_pct | within 1.5 % | -0.086 % | dc, typical only | pending |
+| wake_us | at most 3 us | 0.51 us, 419 mV overshoot; 1.31 us after test mode | wake, EN at 0.2 us | pending |
+| undershoot_mv | at most 150 mV | 1076 mV | loadstep | not met |
+| load_drop_mv | within 30 mV | -9.1 mV | loadreg at VIN 1.5 V | pending |
+| accuracy_pct | within 3 % | not run | | pending |
+| iq_ua | at most 150 uA | 112 uA | iq | met |
+| iq_stretch_ua | at most 50 uA | 112 uA | iq | stretch, not met |
+| powerdown_ua | at most 1 uA | 0.021 uA | powerdown at fast_hot | met |
+| testmode_code_lsb | within 2 LSB | TMFIG | testmode, two samples | TMSTATE |
+| step_ring_ratio | at most 0.3 | 0.012 (0.1 mA), 0.012 (5 mA) | stepring | pending |
+| bias_start_us | at most 1 us | 0.13 us at -20 and 85 C | biasstart | met |
+| pm_light_deg, pm_heavy_deg | at least 45 deg | not built | | pending |
+| model_wake_pct | within 15 % | not built | | pending |
+| logic and flow rows | | not built | | pending |
+
+Other figures at typical: ripple at VOUT 7.1 mV at 1 mA (dc) and 13.4 mV at 5 mA (stepring);
+ring ratio 0.056 at the divider-only load (iq); one release of the cycle-slip detector and no
+hold-low in the wake and in the load step. The plots are doc/plots/wake.png and
+doc/plots/loadstep.png, drawn by benches/plot.tcl from those runs.
+
+![wake](doc/plots/wake.png)
+
+![load step](doc/plots/loadstep.png)
 
 ## Set-up and use
 
@@ -36,7 +66,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), xsche
 XSPICE and d_cosim, Icarus Verilog, Tcl, gnuplot and `signoff`, the project's sign-off tool. Two
 commands do all the set-up on a fresh machine:
 
-    make regulator     # the regulator at the typical corner: dc, wake-up and load step, with plots in build/plots
+    make -j3 regulator # the regulator at the typical corner: dc, wake-up and load step, with plots in build/plots
     .ci/run            # every test, then signoff run on signoff/buktick.toml
 
 `.ci/run` installs the Debian packages that it uses when they are missing and then runs

@@ -54,4 +54,20 @@ the same wake sequence. Bias-good falls while test mode is on and rises again af
 
 ## Results
 
-RESULTS
+The figures at the typical corner, with the run behind each, are in the results table of the
+README and in the design review. The loop closes and regulates: VOUT settles at 1.19897 V at 1 mA
+(-0.086 %), the supply current with only the divider as load is 112 uA, and small load steps at
+0.1 and 5 mA ring with a ratio near 0.01. The large load step of 0.1 to 3 mA is not met, because
+gmz has no class-AB output yet.
+
+| block | figure at typical | run |
+|---|---|---|
+| bias | 1.01 uA unit current, 3.9 uA, start in 0.13 us | biasstart |
+| vco pair | f0 55.2 MHz, 110 MHz/V at FB (relative gain 1.99 per volt), 29.6 uA with bias and gm_vco | tests/blocks/vco_pair_tb.sp |
+| vco pair, slow_cold | f0 32.3 MHz, relative gain 1.39 per volt | tests/blocks/vco_pair_tb.sp |
+| gmz | 0.585 mS, 41 uA, systematic offset 0.16 mV, output conductance 4 uS | tests/blocks/gmz_tb.sp |
+| prescale, pd_csd | 1.98, 1.98 and 0.69 uA at 50 MHz; edge pulses of 2.5 ns | tests/blocks/pd_csd_power.sp, pd_csd_loop.sp |
+
+![wake](plots/wake.png)
+
+![load step](plots/loadstep.png)
