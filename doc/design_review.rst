@@ -67,7 +67,7 @@ Findings of the plan review
      - the testmode row had no samples and could not show a sign or scale error
      - serious
      - the row runs two mismatch samples at every corner
-     - testmode at typical, samples 1 and 2: code error TM1 and TM2 LSB
+     - testmode at typical with two samples had not finished after 78 minutes, so no code error exists yet
    * - R11
      - the test-mode deck is the critical path of CI
      - serious
@@ -124,6 +124,16 @@ shows that without a class-AB output gmz cannot pull VG down fast enough: VOUT f
 recovers in about 1.5 us. The slow and fast corners of the transistor rows, the 30 accuracy
 samples and the loop gain were not run in this session.
 
+Headroom at slow_cold
+---------------------
+
+The plan leaves 30 mV of headroom for the input pairs at slow_cold, so both transconductors ran
+there once. gm_vco with the VCO pair (vcopair, tests/blocks/vco_pair_tb.sp) runs at 32.3 MHz with
+a relative gain of 1.39 per volt and 16.2 uA (55.2 MHz, 1.99 per volt and 29.6 uA at typical).
+gmz (gmz_block, tests/blocks/gmz_tb.sp) gives 0.647 mS on 39.5 uA with a systematic offset of
+1.67 mV (0.585 mS, 41.2 uA and 0.16 mV at typical); the offset grew when its mirrors were
+shortened for speed and is open.
+
 Cost of one run of each bench
 -----------------------------
 
@@ -156,7 +166,7 @@ nine runs sharing eight cores; each run used about 90% of a core.
      - about 30 min
    * - testmode (each sample)
      - 36 us
-     - TMTIME
+     - over 78 min, not finished
    * - powerdown (fast_hot)
      - 6 us
      - 0.5 min

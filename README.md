@@ -44,7 +44,7 @@ run; signoff/pending lists every open row with its reason.
 | iq_ua | at most 150 uA | 112 uA | iq | met |
 | iq_stretch_ua | at most 50 uA | 112 uA | iq | stretch, not met |
 | powerdown_ua | at most 1 uA | 0.021 uA | powerdown at fast_hot | met |
-| testmode_code_lsb | within 2 LSB | TMFIG | testmode, two samples | TMSTATE |
+| testmode_code_lsb | within 2 LSB | not finished after 78 min | testmode, two samples | pending |
 | step_ring_ratio | at most 0.3 | 0.012 (0.1 mA), 0.012 (5 mA) | stepring | pending |
 | bias_start_us | at most 1 us | 0.13 us at -20 and 85 C | biasstart | met |
 | pm_light_deg, pm_heavy_deg | at least 45 deg | not built | | pending |
