@@ -64,7 +64,7 @@ proc expect_failure {case figures pattern} {
 }
 
 # prescaled clocks: period p, duty 50%, vco_f delayed by phase; relative error delta on vco_r
-proc clock {t period delay vdd} {
+proc square {t period delay vdd} {
     set x [expr {fmod($t - $delay + 100 * $period, $period) / $period}]
     return [expr {$x < 0.5 ? $vdd : 0.0}]
 }
@@ -76,8 +76,8 @@ proc operating_rows {vout_dc delta} {
     for {set i 0} {$i <= 40000} {incr i} {
         set t [expr {$i * 0.2e-9}]
         set vout [expr {$vout_dc + 0.0025 * sin(2 * acos(-1) * $t / $period)}]
-        set qr [clock $t [expr {$period / (1 + $delta)}] 0 1.65]
-        set qf [clock $t $period 100e-9 1.65]
+        set qr [square $t [expr {$period / (1 + $delta)}] 0 1.65]
+        set qf [square $t $period 100e-9 1.65]
         set q [expr {fmod($t + 10 * $period, $period) < 100e-9 ? 1.65 : 0.0}]
         lappend rows [list $t 1.65 $vout $qr $qf $q]
     }
