@@ -63,8 +63,8 @@ gmz has no class-AB output yet.
 | block | figure at typical | run |
 |---|---|---|
 | bias | 1.01 uA unit current, 3.9 uA, start in 0.13 us | biasstart |
-| vco pair | f0 55.2 MHz, 110 MHz/V at FB (relative gain 1.99 per volt), 29.6 uA with bias and gm_vco | tests/blocks/vco_pair_tb.sp |
-| vco pair, slow_cold | f0 32.3 MHz, relative gain 1.39 per volt | tests/blocks/vco_pair_tb.sp |
+| vco pair | f0 55.2 MHz, 110 MHz/V at FB (relative gain 1.99 per volt), 29.6 uA with bias and gm_vco | tests/blocks/vco_pair_tb.sp in plain ngspice with the kit headers, before the vcopair bench entry existed |
+| vco pair, slow_cold | f0 32.3 MHz, relative gain 1.39 per volt | tests/blocks/vco_pair_tb.sp in plain ngspice with the kit headers, before the vcopair bench entry existed |
 | gmz | 0.585 mS, 41 uA, systematic offset 0.16 mV, output conductance 4 uS; 21 uA of sink 30 ns after a 40 mV step | gmz_block (tests/blocks/gmz_tb.sp) |
 | gmz, slow_cold | 0.647 mS, 39.5 uA, systematic offset 1.67 mV | gmz_block |
 | prescale, pd_csd | 1.98, 1.98 and 0.69 uA at 50 MHz; edge pulses of 2.5 ns | tests/blocks/pd_csd_power.sp, pd_csd_loop.sp |

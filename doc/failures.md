@@ -101,3 +101,8 @@ The columns now carry their own names (step_at, en_at, tm_at, tmoff_at).
 The first typical runs of every full-circuit bench were stopped by signoff after 30 minutes. A
 full-circuit microsecond takes one to three CPU-minutes with the hv logic of the core, so the
 configuration sets patience = 3.
+
+## Operating-point reading ran past the end of the run
+The dc post-processing took its second phase reading 0.4 us before the end of the run, which is
+less than one prescaled period plus the following vco_f edge, so a settled typical run was refused
+with "no prescaled vco_f edge". The second reading is now taken 1 us before the end.
