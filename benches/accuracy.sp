@@ -11,7 +11,7 @@ bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.2)
 .control
 set xtrtol=7
 save vout vin xdut.xcore.qr xdut.xcore.qf xdut.xcore.q
-tran 2n 8u uic
+tran 2n 6u uic
 let qr = v(xdut.xcore.qr)
 let qf = v(xdut.xcore.qf)
 let q = v(xdut.xcore.q)

@@ -1,6 +1,6 @@
 * loadreg: settled output at 0.1 then 5 mA
 
-.param ten=200n toff=1 ttm=1 ttmoff=2 tstep=6u
+.param ten=200n toff=1 ttm=1 ttmoff=2 tstep=5u
 .csparam ten={ten}
 .include "$ROOT/ip/spice/buktick.spice"
 .include "$ROOT/benches/common.inc"
@@ -13,7 +13,7 @@ vprog iprog 0 pwl(0 0.1m {tstep} 0.1m {tstep+100n} 5m)
 .control
 set xtrtol=7
 save vout vin
-tran 2n 12u uic
+tran 2n 11u uic
 linearize vout vin
 let step_at = time*0 + tstep
 set wr_singlescale

@@ -1,6 +1,6 @@
 * stepring: a 10% load step at iload
 
-.param ten=200n toff=1 ttm=1 ttmoff=2 tstep=5u iload=5m
+.param ten=200n toff=1 ttm=1 ttmoff=2 tstep=4u iload=5m
 .csparam ten={ten}
 .include "$ROOT/ip/spice/buktick.spice"
 .include "$ROOT/benches/common.inc"
@@ -13,7 +13,7 @@ vprog iprog 0 pwl(0 {iload} {tstep} {iload} {tstep+100n} {1.1*iload})
 .control
 set xtrtol=7
 save vout vin
-tran 2n 9u uic
+tran 2n 7u uic
 linearize vout vin
 let step_at = time*0 + tstep
 * one prescaled period at typical, to take the pump ripple out of the extrema

@@ -29,32 +29,34 @@ as a signed 8-bit code, from SystemVerilog logic on the 1.2 V digital supply.
 ## Results
 
 Figures of the first-cut transistor circuit at the typical corner (tt, VIN 1.65 V, 27 C), each from
-one run of `signoff sim signoff/buktick.toml BENCH --corner typical` on 22 December 2026 unless the
-row says otherwise. The other corners, the accuracy samples, the model and the flow have not been
-run; signoff/pending lists every open row with its reason.
+one run of `signoff sim signoff/buktick.toml BENCH --corner typical` on 22 December 2026 with the
+project's simulator settings (Gear, reltol 2e-4, KLU), unless the row says otherwise. The other
+corners, the accuracy samples, the model and the flow have not been run; signoff/pending lists
+every open row with its reason.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| vout_typical_pct | within 1 % | -0.086 % | dc (settled to 0.0009 %, duty of q 52 %) | met |
-| vout_pct | within 1.5 % | -0.086 % | dc, typical only | pending |
-| wake_us | at most 3 us | 0.51 us, 419 mV overshoot; 1.31 us after test mode | wake, EN at 0.2 us | pending |
-| undershoot_mv | at most 150 mV | 1076 mV | loadstep | not met |
-| load_drop_mv | within 30 mV | -9.1 mV | loadreg at VIN 1.5 V | pending |
+| vout_typical_pct | within 1 % | -0.084 % | dc (settled to 0.0099 %, duty of q 52 %) | met |
+| vout_pct | within 1.5 % | -0.084 % | dc, typical only | pending |
+| wake_us | at most 3 us | 1.76 us, 1.7 mV overshoot; 1.50 us after test mode | wake, EN at 3 us | pending |
+| undershoot_mv | at most 150 mV | 1084 mV | loadstep | not met |
+| load_drop_mv | within 30 mV | -9.5 mV | loadreg at VIN 1.5 V | pending |
 | accuracy_pct | within 3 % | not run | | pending |
-| iq_ua | at most 150 uA | 112 uA | iq | met |
-| iq_stretch_ua | at most 50 uA | 112 uA | iq | stretch, not met |
-| powerdown_ua | at most 1 uA | 0.021 uA | powerdown at fast_hot | met |
-| testmode_code_lsb | within 2 LSB | not finished after 78 min | testmode, two samples | pending |
-| step_ring_ratio | at most 0.3 | 0.012 (0.1 mA), 0.012 (5 mA) | stepring | pending |
-| bias_start_us | at most 1 us | 0.13 us at -20 and 85 C | biasstart | met |
+| iq_ua | at most 150 uA | 109 uA | iq | met |
+| iq_stretch_ua | at most 50 uA | 109 uA | iq | stretch, not met |
+| powerdown_ua | at most 1 uA | 0.021 uA | powerdown at fast_hot, earlier settings (Gear, reltol 2e-4) | met |
+| testmode_code_lsb | within 2 LSB | 0.86 and 0.23 LSB (codes 78 and 13) | testmode, two samples | pending |
+| step_ring_ratio | at most 0.3 | 0.0079 (0.1 mA), 0.017 (5 mA) | stepring | pending |
+| bias_start_us | at most 1 us | 0.13 us at -20 and 85 C | biasstart, earlier settings | met |
 | pm_light_deg, pm_heavy_deg | at least 45 deg | not built | | pending |
 | model_wake_pct | within 15 % | not built | | pending |
 | logic and flow rows | | not built | | pending |
 
-Other figures at typical: ripple at VOUT 7.1 mV at 1 mA (dc) and 13.4 mV at 5 mA (stepring);
-ring ratio 0.056 at the divider-only load (iq); one release of the cycle-slip detector and no
-hold-low in the wake and in the load step. The plots are doc/plots/wake.png and
-doc/plots/loadstep.png, drawn by benches/plot.tcl from those runs.
+Other figures at typical: ripple at VOUT 7.2 mV at 1 mA (dc) and 13.8 mV at 5 mA (stepring);
+ring ratio 0.029 at the divider-only load (iq); the cycle-slip detector stayed linear through the
+wake and the load step (no hold-high release, no hold-low). With only the divider as load the wake
+lifts VOUT to VIN, which stays open. The plots are doc/plots/wake.png and doc/plots/loadstep.png,
+drawn by benches/plot.tcl from those runs.
 
 ![wake](doc/plots/wake.png)
 

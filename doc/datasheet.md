@@ -55,10 +55,12 @@ the same wake sequence. Bias-good falls while test mode is on and rises again af
 ## Results
 
 The figures at the typical corner, with the run behind each, are in the results table of the
-README and in the design review. The loop closes and regulates: VOUT settles at 1.19897 V at 1 mA
-(-0.086 %), the supply current with only the divider as load is 112 uA, and small load steps at
-0.1 and 5 mA ring with a ratio near 0.01. The large load step of 0.1 to 3 mA is not met, because
-gmz has no class-AB output yet.
+README and in the design review. The loop closes and regulates: VOUT settles at 1.19900 V at 1 mA
+(-0.084 %, dc), the supply current with only the divider as load is 109 uA (iq), and small load
+steps at 0.1 and 5 mA ring with ratios of 0.008 and 0.017 (stepring). The test mode's code agrees
+with the measured VCO frequency difference times the window within 0.86 LSB in two mismatch
+samples (testmode). The large load step of 0.1 to 3 mA is not met, because gmz has no class-AB
+output yet.
 
 | block | figure at typical | run |
 |---|---|---|
@@ -67,7 +69,7 @@ gmz has no class-AB output yet.
 | vco pair, slow_cold | f0 32.3 MHz, relative gain 1.39 per volt | tests/blocks/vco_pair_tb.sp in plain ngspice with the kit headers, before the vcopair bench entry existed |
 | gmz | 0.585 mS, 41 uA, systematic offset 0.16 mV, output conductance 4 uS; 21 uA of sink 30 ns after a 40 mV step | gmz_block (tests/blocks/gmz_tb.sp) |
 | gmz, slow_cold | 0.647 mS, 39.5 uA, systematic offset 1.67 mV | gmz_block |
-| prescale, pd_csd | 1.98, 1.98 and 0.69 uA at 50 MHz; edge pulses of 2.5 ns | tests/blocks/pd_csd_power.sp, pd_csd_loop.sp |
+| prescale, pd_csd | 2.86, 2.87 and 0.99 uA at 50 MHz; edge pulses of 2.7 ns | pd_csd_power (tests/blocks/pd_csd_power.sp) |
 
 ![wake](plots/wake.png)
 
