@@ -23,8 +23,8 @@ xvco_r VIN VSS ENH IR CKR vco
 xvco_f VIN VSS ENH IF CKF vco
 
 * first flip-flop of each prescaler, in reset as the preset holds it (D is the preset's d0)
-xpr VIN VSS VIN CKR VIN VSS PR PRB hv_dffr
-xpf VIN VSS VIN CKF VIN VSS PF PFB hv_dffr
+xpr VIN VSS VIN CKR VIN VSS PR PRB hv_dffrc
+xpf VIN VSS VIN CKF VIN VSS PF PFB hv_dffrc
 
 xgmz VIN VSS PB FB VREF ARM VG gmz
 xlf VIN VSS VG LF ARM PRE PREB PB loopfilter

@@ -2,7 +2,7 @@
 
 * EN waits for the VOUT discharge after the VIN ramp, so that the wake starts from 0 V
 
-.param ten=3u toff=1 ttm=6u ttmoff=7u iload=1m
+.param ten=3u toff=1 ttm=7u ttmoff=8u iload=1m
 .csparam ten={ten}
 .include "$ROOT/ip/spice/buktick.spice"
 .include "$ROOT/benches/common.inc"
@@ -15,7 +15,7 @@ bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.2)
 .control
 set xtrtol=7
 save vout vin xdut.bgood xdut.xcore.q xdut.xcore.xpd.high xdut.xcore.xpd.low
-tran 2n 10u uic
+tran 2n 11u uic
 linearize vout vin xdut.bgood xdut.xcore.q xdut.xcore.xpd.high xdut.xcore.xpd.low
 let high = v(xdut.xcore.xpd.high)
 let low = v(xdut.xcore.xpd.low)

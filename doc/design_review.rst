@@ -22,17 +22,17 @@ Findings of the plan review
      - 5 mA at typical: charge-pump pulses step VG by Icp·Rz and give 27 to 40 mV of ripple at VOUT
      - fatal
      - the pump drives LF, the CLF side of Rz, so CLF integrates its pulses
-     - dc at 1 mA, typical: 7.2 mV peak to peak; stepring at 5 mA, typical: 13.8 mV before the step
+     - dc at 1 mA, typical: 7.2 mV peak to peak; stepring at 5 mA, typical: 10.6 mV before the step
    * - R2
      - divider-only load at typical: the loop crosses below its zeros and oscillates, so iq has no settled value
      - fatal
      - prescalers of 16 ahead of pd_csd, a 40 kOhm divider (about 30 uA) as the minimum load
-     - iq at typical: 109.2 uA with a ring ratio of 0.029 after a 3 uA step at the divider-only load
+     - iq at typical: 109.9 uA with a ring ratio of 0.028 after a 3 uA step at the divider-only load
    * - R3
      - after a wake a two-state detector flips between hold-high and hold-low and rings VOUT at 1 MHz
      - fatal
      - saturating three-state detector, two like edges step it one state, preset to hold-high
-     - wake at typical (EN at 3 us): the detector stayed linear, 0 releases and 0 entries into hold-low, after EN and after test mode; load step at typical: 0 releases and 0 hold-low entries; hold and release shown by the block bench tests/blocks/pd_csd_loop.sp
+     - wake at typical (EN at 3 us): 1 release from hold-high and 0 entries into hold-low, after EN and after test mode; load step at typical: no hold entered, 0 releases and 0 hold-low entries; hold and release shown by the block bench tests/blocks/pd_csd_loop.sp
    * - R4
      - power-down at fast_hot: VG at VIN against a precharged CLF drives 0.26 mA through Rz
      - fatal
@@ -42,12 +42,12 @@ Findings of the plan review
      - iq at typical reaches 153 uA with a PMOS-input gmz at 1 mS
      - fatal
      - Gz 0.6 mS on about 60 uA, Rz 4 kOhm, CLF 133 pF, Icp 5 uA
-     - iq at typical: 109.2 uA against 150 uA; gmz alone 41 uA and 0.58 mS (tests/blocks/gmz_tb.sp)
+     - iq at typical: 109.9 uA against 150 uA; gmz alone 41 uA and 0.58 mS (tests/blocks/gmz_tb.sp)
    * - R6
      - 5 mA at slow_cold: the FB node's pole falls under the crossover and margin drops to 30 to 43 deg
      - serious
      - 40 kOhm divider with cap_cmim across both legs, C_top = C_bot + C_FB
-     - stepring at 5 mA, typical: ring ratio 0.017; the slow corners and pm_heavy_deg are not run yet
+     - stepring at 5 mA, typical: ring ratio 0.023; the slow corners and pm_heavy_deg are not run yet
    * - R7
      - rhigh matching gives 14.6 mV at FB at 3 sigma for minimum-width legs
      - serious
@@ -67,22 +67,22 @@ Findings of the plan review
      - the testmode row had no samples and could not show a sign or scale error
      - serious
      - the row runs two mismatch samples at every corner
-     - testmode at typical, two samples: codes 78 and 13 against 77.1 and 12.8 expected, errors 0.86 and 0.23 LSB; the other corners are not run yet
+     - testmode at typical, two samples: codes 78 and 13 against 77.1 and 12.8 expected, errors 0.86 and 0.23 LSB; at fast_hot codes 84 and 15, errors 0.52 and -0.13 LSB; the slow corners are not run yet
    * - R11
      - the test-mode deck is the critical path of CI
      - serious
      - the testmode deck holds only the test-mode path (the rest of the core is idle in test mode), benches shortened, minutes on the bench
-     - run times at typical are in the table of bench costs below: the locked rows need about 3.3 hours on 8 cores, so CI was not run whole; open as ci_time
+     - run times at typical are in the table of bench costs below: the locked rows need about 3 hours on 8 cores, so CI was not run whole; open as ci_time
    * - R12
      - wake at typical and slow_cold: release from hold-high waits 0 to N VCO cycles, VOUT runs 3.3% high
      - fatal
      - the leading prescaler is held while the detector holds, both preset half a count apart on release, LF precharged during the bias start
-     - wake at typical, EN at 3 us: 1.76 us to 2%, 1.7 mV overshoot, no hold-high entered; after test mode 1.50 us, 0.97 mV; with only the divider as load the wake lifts VOUT to VIN (iq), open; slow_cold not run yet
+     - wake at typical, EN at 3 us: 1.76 us to 2%, 4.0 mV overshoot, 1 release from hold-high, no hold-low; after test mode 1.49 us, 2.2 mV, 1 release; at slow_cold (with the clock-buffered flip-flops still in pd_csd) VOUT moved only 1.2 us after EN and reached 1.2 V about 2.8 us after it, not settled when test mode came 3 us after EN, so the bench now waits 4 us; with only the divider as load the wake lifts VOUT to VIN (iq), open
    * - R13
      - the zeros are a complex pair with damping 0.45, ring ratios 0.37 to 0.65
      - fatal
      - N = 16 and Icp = 5 uA
-     - stepring at typical: 0.0079 at 0.1 mA, 0.017 at 5 mA; iq's ring ratio at the divider-only load 0.029
+     - stepring at typical: 0.0085 at 0.1 mA, 0.023 at 5 mA; iq's ring ratio at the divider-only load 0.028
 
 Cases of the second reading
 ---------------------------
@@ -110,20 +110,24 @@ Cases of the second reading
    * - 4
      - the accuracy bench reads VOUT before the slow loop has settled, so it understates the mismatch error and the duty of q
      - fixed
-     - The post-processing of dc and accuracy measures fr - ff from the drift of the prescaled phase over the reading window and refuses the reading, with no figure, unless it is under 0.1% of VOUT. tests/post/run.tcl checks that a 0.5% frequency error is refused with its sign. dc at typical read 0.0099% and was accepted. A run that has not settled fails rather than being extended.
+     - The post-processing of dc and accuracy measures fr - ff from the drift of the prescaled phase over the reading window and refuses the reading, with no figure, unless it is under 0.1% of VOUT. tests/post/run.tcl checks that a 0.5% frequency error is refused with its sign. dc at typical read 0.0018% and was accepted. A run that has not settled fails rather than being extended.
 
 Runs behind the figures
 -----------------------
 
 Every figure above comes from one run of `signoff sim signoff/buktick.toml BENCH --corner typical`
 (powerdown at fast_hot) on 22 December 2026, with Gear's method, reltol = 2e-4, the KLU solver and a
-2 ns maximum step, except where the row names a block bench or the window run. These runs have the
-flip-flops with their own sharp true clock (Design failures, Simulator tolerance). The wake bench
+2 ns maximum step, except where the row names a block bench or the window run. In these runs the
+prescalers' flip-flops make their own sharp true clock (Design failures, Simulator tolerance). The wake bench
 waits until 3 us for EN, after the VOUT bump of the supply ramp has discharged, and then wakes
-without overshoot at 1 mA; the iq run shows that with only the divider as load the same wake
+with 4 mV of overshoot at 1 mA; the iq run shows that with only the divider as load the same wake
 drives VOUT to VIN, which stays open. The load step shows that without a class-AB output gmz cannot
-pull VG down fast enough: VOUT falls to about 0.12 V and recovers in about 1.5 us. The slow and
-fast corners of the transistor rows, the 30 accuracy samples and the loop gain were not run.
+pull VG down fast enough: VOUT falls to about 0.12 V and recovers in about 1.5 us. A few runs at other
+corners came before pd_csd returned to its original flip-flops, with the clock-buffered ones in it
+too: dc at slow_hot (-0.27 %), dc at slow_cold (stopped with "timestep too small" at 4.2 us),
+loadstep at slow_cold (1118 mV) and wake at slow_cold (quoted under R12); testmode at fast_hot does
+not contain pd_csd. The other corners of the transistor rows, the 30 accuracy samples and the loop
+gain were not run.
 
 Headroom at slow_cold
 ---------------------
@@ -138,8 +142,8 @@ shortened for speed and is open.
 Cost of one run of each bench
 -----------------------------
 
-Wall-clock times of the typical runs above, with seven to ten runs sharing eight cores; testmode
-ran its two samples side by side.
+Wall-clock times of the typical runs above, with eight to twelve runs sharing eight cores;
+testmode ran its two samples side by side.
 
 .. list-table::
    :header-rows: 1
@@ -149,13 +153,13 @@ ran its two samples side by side.
      - run time
    * - dc (accuracy is the same deck)
      - 6 us
-     - 22 min
+     - 19 min
    * - wake
-     - 10 us, 3 us of it with EN low
-     - 26 min
+     - 11 us, 3 us of it with EN low
+     - 23 min
    * - loadstep
      - 6 us
-     - 19 min
+     - 17 min
    * - loadreg
      - 11 us
      - 28 min
@@ -167,7 +171,7 @@ ran its two samples side by side.
      - 28 min
    * - testmode (each sample, test-mode path only)
      - 32 us
-     - 37 min
+     - 37 min, 38 min at fast_hot
    * - powerdown (fast_hot)
      - 6.1 us
      - under 1 min
@@ -175,7 +179,8 @@ ran its two samples side by side.
      - 6 us
      - under 1 min
 
-A full-circuit microsecond costs about 3 CPU-minutes, and the test-mode path about 1.1. The locked
-rows need 4 runs each of dc, wake, loadstep and loadreg, 8 of stepring and testmode, 30 accuracy
-samples and one iq: about 1600 CPU-minutes, or about 3.3 hours on 8 cores, of which the accuracy
-samples take about 660. The whole of CI was therefore not run.
+A full-circuit microsecond costs about 3 CPU-minutes, and the test-mode path about 1.1; the slow
+corners run faster (dc at slow_hot took 13 min). The locked rows need 4 runs each of dc, wake,
+loadstep and loadreg, 8 of stepring and testmode, 30 accuracy samples and one iq: about 1400
+CPU-minutes, or about 3 hours on 8 cores, of which the accuracy samples take about 570. The whole
+of CI was therefore not run.

@@ -44,7 +44,7 @@ C {lab_pin.sym} 850.0 240.0 0 1 {name=l23 lab=VIN}
 C {lab_pin.sym} 850.0 260.0 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 550.0 240.0 0 0 {name=l25 lab=reset3b}
 C {lab_pin.sym} 850.0 280.0 0 1 {name=l26 lab=reset3}
-C {hv_dffr.sym} 1400 260 0 0 {name=x7  }
+C {hv_dffrc.sym} 1400 260 0 0 {name=x7  }
 C {lab_pin.sym} 1550.0 230.0 0 1 {name=l27 lab=VIN}
 C {lab_pin.sym} 1550.0 250.0 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 1250.0 230.0 0 0 {name=l29 lab=d0}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 1250.0 270.0 0 0 {name=l31 lab=PRE}
 C {lab_pin.sym} 1250.0 290.0 0 0 {name=l32 lab=preb}
 C {lab_pin.sym} 1550.0 270.0 0 1 {name=l33 lab=b0}
 C {lab_pin.sym} 1550.0 290.0 0 1 {name=l34 lab=b0b}
-C {hv_dffr.sym} 2100 260 0 0 {name=x8  }
+C {hv_dffrc.sym} 2100 260 0 0 {name=x8  }
 C {lab_pin.sym} 2250.0 230.0 0 1 {name=l35 lab=VIN}
 C {lab_pin.sym} 2250.0 250.0 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 1950.0 230.0 0 0 {name=l37 lab=b1b}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1950.0 270.0 0 0 {name=l39 lab=PRE}
 C {lab_pin.sym} 1950.0 290.0 0 0 {name=l40 lab=preb}
 C {lab_pin.sym} 2250.0 270.0 0 1 {name=l41 lab=b1}
 C {lab_pin.sym} 2250.0 290.0 0 1 {name=l42 lab=b1b}
-C {hv_dffr.sym} 0 520 0 0 {name=x9  }
+C {hv_dffrc.sym} 0 520 0 0 {name=x9  }
 C {lab_pin.sym} 150.0 490.0 0 1 {name=l43 lab=VIN}
 C {lab_pin.sym} 150.0 510.0 0 1 {name=l44 lab=VSS}
 C {lab_pin.sym} -150.0 490.0 0 0 {name=l45 lab=b2b}
@@ -71,7 +71,7 @@ C {lab_pin.sym} -150.0 530.0 0 0 {name=l47 lab=PRE}
 C {lab_pin.sym} -150.0 550.0 0 0 {name=l48 lab=preb}
 C {lab_pin.sym} 150.0 530.0 0 1 {name=l49 lab=b2}
 C {lab_pin.sym} 150.0 550.0 0 1 {name=l50 lab=b2b}
-C {hv_dffsr.sym} 700 520 0 0 {name=x10  }
+C {hv_dffsrc.sym} 700 520 0 0 {name=x10  }
 C {lab_pin.sym} 850.0 470.0 0 1 {name=l51 lab=VIN}
 C {lab_pin.sym} 850.0 490.0 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 550.0 470.0 0 0 {name=l53 lab=b3b}

@@ -36,25 +36,25 @@ every open row with its reason.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| vout_typical_pct | within 1 % | -0.084 % | dc (settled to 0.0099 %, duty of q 52 %) | met |
-| vout_pct | within 1.5 % | -0.084 % | dc, typical only | pending |
-| wake_us | at most 3 us | 1.76 us, 1.7 mV overshoot; 1.50 us after test mode | wake, EN at 3 us | pending |
-| undershoot_mv | at most 150 mV | 1084 mV | loadstep | not met |
-| load_drop_mv | within 30 mV | -9.5 mV | loadreg at VIN 1.5 V | pending |
+| vout_typical_pct | within 1 % | -0.084 % | dc (settled to 0.0018 %, duty of q 52 %) | met |
+| vout_pct | within 1.5 % | -0.084 %; -0.27 % at slow_hot; stopped at slow_cold | dc (slow corners with the clock-buffered flip-flops also in pd_csd) | pending |
+| wake_us | at most 3 us | 1.76 us, 4.0 mV overshoot; 1.49 us after test mode; slow_cold not settled within 3 us | wake, EN at 3 us | pending |
+| undershoot_mv | at most 150 mV | 1084 mV; 1118 mV at slow_cold | loadstep (slow_cold as for vout_pct) | not met |
+| load_drop_mv | within 30 mV | -3.2 mV | loadreg at VIN 1.5 V | pending |
 | accuracy_pct | within 3 % | not run | | pending |
-| iq_ua | at most 150 uA | 109 uA | iq | met |
-| iq_stretch_ua | at most 50 uA | 109 uA | iq | stretch, not met |
+| iq_ua | at most 150 uA | 110 uA | iq | met |
+| iq_stretch_ua | at most 50 uA | 110 uA | iq | stretch, not met |
 | powerdown_ua | at most 1 uA | 0.021 uA | powerdown at fast_hot, earlier settings (Gear, reltol 2e-4) | met |
-| testmode_code_lsb | within 2 LSB | 0.86 and 0.23 LSB (codes 78 and 13) | testmode, two samples | pending |
-| step_ring_ratio | at most 0.3 | 0.0079 (0.1 mA), 0.017 (5 mA) | stepring | pending |
+| testmode_code_lsb | within 2 LSB | 0.86 and 0.23 LSB (codes 78 and 13); at fast_hot 0.52 and -0.13 LSB (codes 84 and 15) | testmode, two samples | pending |
+| step_ring_ratio | at most 0.3 | 0.0085 (0.1 mA), 0.023 (5 mA) | stepring | pending |
 | bias_start_us | at most 1 us | 0.13 us at -20 and 85 C | biasstart, earlier settings | met |
 | pm_light_deg, pm_heavy_deg | at least 45 deg | not built | | pending |
 | model_wake_pct | within 15 % | not built | | pending |
 | logic and flow rows | | not built | | pending |
 
-Other figures at typical: ripple at VOUT 7.2 mV at 1 mA (dc) and 13.8 mV at 5 mA (stepring);
-ring ratio 0.029 at the divider-only load (iq); the cycle-slip detector stayed linear through the
-wake and the load step (no hold-high release, no hold-low). With only the divider as load the wake
+Other figures at typical: ripple at VOUT 7.2 mV at 1 mA (dc) and 10.6 mV at 5 mA (stepring);
+ring ratio 0.028 at the divider-only load (iq); one release of the cycle-slip detector from
+hold-high and no hold-low in each wake, and no hold in the load step. With only the divider as load the wake
 lifts VOUT to VIN, which stays open. The plots are doc/plots/wake.png and doc/plots/loadstep.png,
 drawn by benches/plot.tcl from those runs.
 

@@ -58,30 +58,42 @@ had the length of the bias unit that it mirrors and its current fell. The first-
 of the test mode was derived from the measured spread (12 cycles), and the accuracy row is expected
 to fail until the mirrors are resized with matched lengths.
 
-## Simulator tolerance With reltol = 1e-3 every full-circuit bench stopped with "timestep too small"
-between 0.82 and 0.97 us, on varying nodes (VREF, ENH, TM), and reltol = 2e-4 with Gear's method
-cost 20 to 35 CPU-minutes a bench, so that the whole of CI could not finish. With both prescalers'
-clocks tied low the whole circuit ran 2 us at reltol = 1e-3, and with pd_csd removed it still
-stopped, so the prescalers take part. tests/blocks/prescale.sp, two prescalers on one clock, shows a
-stop in five seconds. It came at a flip-flop of the ripple counter clocked by the 0.8 ns edge of the
-previous stage's output; through such an edge the master and slave transmission gates are both
-partly on, which closes the loop D, master, slave, Q, QB = D with three inversions. Each flip-flop
-now makes its own sharp true clock from its clock inverter (two devices more), and the prescaler
-bench runs at reltol = 1e-3 at tt, at ss, 1.5 V, -20 C and at ff, 1.8 V, 85 C, where before it
-stopped at tt, and with Gear at reltol = 2e-4 at ss, 1.5 V, -20 C too. The whole circuit still stops
-at reltol = 1e-3 (0.83 us at typical; 0.71 us with the VCO clocks buffered again; 0.56 us with
-pd_csd removed and the prescalers free from the start; 1.58 us with the prescalers clocked from
-pulse sources instead of the VCOs), and runs with their clocks tied low. After such a stop, `show
-all` reads NaN for every device's currents and voltages, so one Newton iterate went to NaN and every
-shorter step restarted from it; which device first gave the NaN is not found. Without lshift_dn,
-without the d_cosim logic, or with the rppd and rhigh resistors as plain resistors it still stops.
-gmin, rshunt, itl4, abstol, vntol, bypass, newtrunc, pivtol and pivrel changed nothing, and the
-trapezoidal method, though it ran the first 2 us of dc, stopped in six of seven benches at typical
-at reltol = 2e-4. The smallest circuit found that stops is the vcopair block bench with a 2 ns step
-instead of 0.1 ns: bias, gm_vco and the two VCOs alone stop at reltol = 1e-3 after 0.60 us, while
-one VCO, or both fed from ideal currents, or gm_vco with PB from a source, ran the whole 5 us; so
-the stops look like a small chance at each edge rather than one faulty block. The project keeps Gear
-at reltol = 2e-4 and takes the KLU solver, which cut the first 2 us of dc from 248 to 208 s.
+## Simulator tolerance
+With reltol = 1e-3 every full-circuit bench stopped with "timestep too small" between 0.82 and 0.97
+us, on varying nodes (VREF, ENH, TM), and reltol = 2e-4 with Gear's method cost 20 to 35 CPU-minutes
+a bench, so that the whole of CI could not finish. With both prescalers' clocks tied low the whole
+circuit ran 2 us at reltol = 1e-3, and with pd_csd removed it still stopped, so the prescalers take
+part. tests/blocks/prescale.sp, two prescalers on one clock, shows a stop in five seconds. It came
+at a flip-flop of the ripple counter clocked by the 0.8 ns edge of the previous stage's output;
+through such an edge the master and slave transmission gates are both partly on, which closes the
+loop D, master, slave, Q, QB = D with three inversions. Each flip-flop of the prescalers (hv_dffrc,
+hv_dffsrc) now makes its own sharp true clock from its clock inverter (two devices more), and the
+prescaler bench runs at reltol = 1e-3 at tt, at ss, 1.5 V, -20 C and at ff, 1.8 V, 85 C, where
+before it stopped at tt, and with Gear at reltol = 2e-4 at ss, 1.5 V, -20 C too.
+
+The whole circuit still stops at reltol = 1e-3 (0.83 us at typical; 0.71 us with the VCO clocks
+buffered again; 0.56 us with pd_csd removed and the prescalers free from the start; 1.58 us with the
+prescalers clocked from pulse sources instead of the VCOs), and runs with their clocks tied low.
+After such a stop, `show all` reads NaN for every device's currents and voltages, so one Newton
+iterate went to NaN and every shorter step restarted from it; which device first gave the NaN is not
+found. Without lshift_dn, without the d_cosim logic, or with the rppd and rhigh resistors as plain
+resistors it still stops. gmin, rshunt, itl4, abstol, vntol, bypass, newtrunc, pivtol and pivrel
+changed nothing, and the trapezoidal method, though it ran the first 2 us of dc, stopped in six of
+seven benches at typical at reltol = 2e-4. The smallest circuit found that stops is the vcopair
+block bench with a 2 ns step instead of 0.1 ns: bias, gm_vco and the two VCOs alone stop at reltol =
+1e-3 after 0.60 us, while one VCO, or both fed from ideal currents, or gm_vco with PB from a source,
+ran the whole 5 us; so the stops look like a small chance at each edge rather than one faulty block.
+The project keeps Gear at reltol = 2e-4 and takes the KLU solver, which cut the first 2 us of dc
+from 248 to 208 s. Even at reltol = 2e-4 dc stopped the same way at slow_cold after 4.2 us (with the
+clock-buffered flip-flops in pd_csd too), so the setting is not safe at every corner either.
+
+## Detector held its state wrongly with the clock-buffered flip-flops
+The same clock buffer in pd_csd's flip-flops broke the detector: in tests/blocks/pd_csd_loop.sp
+q fell 12 times during hold-high and the reversal released nothing, where the bench had passed.
+Those flip-flops sample the latch state on the prescaled edge that also fires the edge pulse, so
+the later internal clock sampled the latch after the pulse had moved it. pd_csd keeps the
+original hv_dffr and hv_dffsr; only the prescalers use the clock-buffered cells. A detector that
+depends on a fraction of a nanosecond between its own edges is fragile and stays on the list.
 
 ## Prescaler stuck at its fourth bit
 The prescaler did not count, because its output flip-flop never toggled. SPICE names are not case
