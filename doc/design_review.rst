@@ -32,12 +32,12 @@ Findings of the plan review
      - after a wake a two-state detector flips between hold-high and hold-low and rings VOUT at 1 MHz
      - fatal
      - saturating three-state detector, two like edges step it one state, preset to hold-high
-     - wake at typical (EN at 3 us): 1 release from hold-high and 0 entries into hold-low, after EN and after test mode; load step at typical: no hold entered, 0 releases and 0 hold-low entries; hold and release shown by the block bench tests/blocks/pd_csd_loop.sp
+     - wake at typical (EN at 3 us): 1 release from hold-high and 0 entries into hold-low, after EN and after test mode; load step at typical: no hold entered, 0 releases and 0 hold-low entries; hold and release shown by the block bench tests/blocks/pd_csd_loop.sp at slow_cold; at typical that bench now lets q fall in hold-high and gives no release, open as pd_csd_hold_typical
    * - R4
      - power-down at fast_hot: VG at VIN against a precharged CLF drives 0.26 mA through Rz
      - fatal
      - no precharge while off, VG and LF both held at VIN when off
-     - powerdown at fast_hot: 0.021 uA; VOUT falls from 1.77 V to 0.096 V in 6 us
+     - powerdown at fast_hot: 0.0215 uA; VOUT falls from 1.77 V to 0.096 V in 6 us
    * - R5
      - iq at typical reaches 153 uA with a PMOS-input gmz at 1 mS
      - fatal
@@ -102,11 +102,11 @@ Cases of the second reading
    * - 2
      - with EN low or in test mode nothing pulls VOUT down, so pass leakage charges it toward VIN
      - fixed
-     - An hv NMOS in series with 10 kOhm of rppd discharges VOUT whenever the loop is not armed (off and test). The powerdown bench starts VOUT at 1.2 V; the VIN ramp of the bench lifts it to 1.77 V, and it falls to 0.096 V by 6 us at fast_hot, with 0.021 uA from VIN.
+     - An hv NMOS in series with 10 kOhm of rppd discharges VOUT whenever the loop is not armed (off and test). The powerdown bench starts VOUT at 1.2 V; the VIN ramp of the bench lifts it to 1.77 V, and it falls to 0.096 V by 6 us at fast_hot, with 0.0215 uA from VIN.
    * - 3
      - in hold-high the leading prescaler is stopped, two trailing edges step the detector down, and the pump loses full output while the error persists
      - fixed
-     - pd_csd holds the leading prescaler only at its terminal count, restarts it at the next trailing edge, and releases the hold only when a trailing edge arrives before that terminal count. The block bench tests/blocks/pd_csd_loop.sp with vco_r 2% fast shows no falling edge of q through 16.5 prescaled periods of hold-high, and one release at the reversal (slow_cold).
+     - pd_csd holds the leading prescaler only at its terminal count, restarts it at the next trailing edge, and releases the hold only when a trailing edge arrives before that terminal count. The block bench tests/blocks/pd_csd_loop.sp with vco_r 2% fast shows no falling edge of q through 16.5 prescaled periods of hold-high, and one release at the reversal (slow_cold). At typical, with the prescalers' clock-buffered flip-flops, the same bench lets q fall 15 times in hold-high and gives no release; that is open.
    * - 4
      - the accuracy bench reads VOUT before the slow loop has settled, so it understates the mismatch error and the duty of q
      - fixed

@@ -44,10 +44,10 @@ every open row with its reason.
 | accuracy_pct | within 3 % | not run | | pending |
 | iq_ua | at most 150 uA | 110 uA | iq | met |
 | iq_stretch_ua | at most 50 uA | 110 uA | iq | stretch, not met |
-| powerdown_ua | at most 1 uA | 0.021 uA | powerdown at fast_hot, earlier settings (Gear, reltol 2e-4) | met |
+| powerdown_ua | at most 1 uA | 0.0215 uA | powerdown at fast_hot | met |
 | testmode_code_lsb | within 2 LSB | 0.86 and 0.23 LSB (codes 78 and 13); at fast_hot 0.52 and -0.13 LSB (codes 84 and 15) | testmode, two samples | pending |
 | step_ring_ratio | at most 0.3 | 0.0085 (0.1 mA), 0.023 (5 mA) | stepring | pending |
-| bias_start_us | at most 1 us | 0.13 us at -20 and 85 C | biasstart, earlier settings | met |
+| bias_start_us | at most 1 us | 0.13 us at -20 and 85 C | biasstart | met |
 | pm_light_deg, pm_heavy_deg | at least 45 deg | not built | | pending |
 | model_wake_pct | within 15 % | not built | | pending |
 | logic and flow rows | | not built | | pending |

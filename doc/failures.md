@@ -87,13 +87,17 @@ The project keeps Gear at reltol = 2e-4 and takes the KLU solver, which cut the 
 from 248 to 208 s. Even at reltol = 2e-4 dc stopped the same way at slow_cold after 4.2 us (with the
 clock-buffered flip-flops in pd_csd too), so the setting is not safe at every corner either.
 
-## Detector held its state wrongly with the clock-buffered flip-flops
-The same clock buffer in pd_csd's flip-flops broke the detector: in tests/blocks/pd_csd_loop.sp
-q fell 12 times during hold-high and the reversal released nothing, where the bench had passed.
-Those flip-flops sample the latch state on the prescaled edge that also fires the edge pulse, so
-the later internal clock sampled the latch after the pulse had moved it. pd_csd keeps the
-original hv_dffr and hv_dffsr; only the prescalers use the clock-buffered cells. A detector that
-depends on a fraction of a nanosecond between its own edges is fragile and stays on the list.
+## Detector lets q fall in hold-high at typical
+tests/blocks/pd_csd_loop.sp at typical, with the clock-buffered cells in both the prescalers and
+pd_csd, let q fall 12 times during hold-high and released nothing at the reversal. pd_csd went
+back to its original hv_dffr and hv_dffsr, but the same bench with only the prescalers
+clock-buffered still let q fall 15 times in 17.4 periods of hold-high, with no release and 0.86
+periods of hold-low. The earlier pass of this bench that the design review quotes was at
+slow_cold; whether it passed at typical before the clock buffers is not known, so the cause is not
+found. Candidates are the extra delay of the prescalers' flip-flops against pd_csd's hold at the
+terminal count, and pd_csd sampling its latch on the same edge that fires its edge pulse. It stays
+on the list as pd_csd_hold_typical. In the whole circuit at typical the wake shows one release from
+hold-high and no hold-low.
 
 ## Prescaler stuck at its fourth bit
 The prescaler did not count, because its output flip-flop never toggled. SPICE names are not case
