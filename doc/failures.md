@@ -141,3 +141,16 @@ configuration sets patience = 3.
 The dc post-processing took its second phase reading 0.4 us before the end of the run, which is
 less than one prescaled period plus the following vco_f edge, so a settled typical run was refused
 with "no prescaled vco_f edge". The second reading is now taken 1 us before the end.
+
+## Shortened benches read before the loop had settled
+When the benches were shortened, iq moved its 3 uA step from 7 to 6 us. With only the divider as
+load the wake lifts VOUT to VIN and the 30 uA divider needs about 3 us to pull it back, so the
+reading window from 5 to 6 us still held the recovery: 128 uA with 124 mV of ripple. The step is
+back at 7 us, and the rerun read 110 uA with 12.5 mV of ripple. The wake bench, cut to 3 us
+between EN and test mode, refused its reading at slow_cold because VOUT reached 1.2 V only about
+2.8 us after EN; test mode now comes 4 us after EN, so that a slow wake is read rather than lost.
+
+## Test-mode bench named a cell that was not in the netlists
+The first test-mode deck loaded each ring with an hv_dffr, which signoff does not supply, since it
+supplies only the listed cells that a deck uses; both samples stopped on an unknown subcircuit. The
+prescalers' input flip-flop, hv_dffrc, is now a listed cell.
