@@ -49,6 +49,7 @@ typical-%: all
 tests: all rtl-reset
 	tclsh tests/window/run.tcl
 	tclsh tests/post/run.tcl
+	tclsh tests/balance/run.tcl
 
 signoff: all
 	signoff run $(CONFIG)

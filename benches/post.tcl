@@ -332,7 +332,7 @@ if {[info script] eq $argv0} {
     }
     set waves [read_waves $file]
     switch -- $bench {
-        dc - accuracy {operating_point $waves 2e-6}
+        dc {operating_point $waves 2e-6}
         iq {iq $waves}
         wake {wake $waves}
         loadstep {loadstep $waves}

@@ -52,12 +52,12 @@ Findings of the plan review
      - rhigh matching gives 14.6 mV at FB at 3 sigma for minimum-width legs
      - serious
      - legs of about 446 um2 each
-     - accuracy over 30 samples is not run yet; the VCO pair's own spread (2.58 MHz at fast_hot, make window) already exceeds the budget
+     - accuracy at typical, 30 samples: the 12 samples that balance lie from -1.38% to +1.01%; the VCO pair's spread (2.58 MHz at fast_hot, make window) puts the balance points of the other samples from -6.0% to +7.1%
    * - R8
      - at 3 sigma the pump's range is smaller than what it must cancel, so q sits at its limit
      - serious
      - Icp 5 uA with a range of 4.5 uA, gmz offset held near 1 mV sigma
-     - dc at typical: duty of q 52.5%; the duty over the accuracy samples is not run yet
+     - dc at typical: duty of q 52.5%; accuracy at typical: 13 of 30 samples would need a duty outside 5 to 95%, so R8 holds for this first cut
    * - R9
      - testmode at fast_hot with W from typical spans only 2 sigma, so samples saturate
      - serious
@@ -110,7 +110,7 @@ Cases of the second reading
    * - 4
      - the accuracy bench reads VOUT before the slow loop has settled, so it understates the mismatch error and the duty of q
      - fixed
-     - The post-processing of dc and accuracy measures fr - ff from the drift of the prescaled phase over the reading window and refuses the reading, with no figure, unless it is under 0.1% of VOUT. tests/post/run.tcl checks that a 0.5% frequency error is refused with its sign. dc at typical read 0.0018% and was accepted. A run that has not settled fails rather than being extended.
+     - The post-processing of dc measures fr - ff from the drift of the prescaled phase over the reading window and refuses the reading, with no figure, unless it is under 0.1% of VOUT. tests/post/run.tcl checks that a 0.5% frequency error is refused with its sign. dc at typical read 0.0018% and was accepted. Closed-loop mismatch samples were still moving after 6 us, so the accuracy bench finds the VOUT at which the VCO pair balances and accepts it only when fr - ff there is worth under 0.1% of VOUT, and it fails a sample whose balance needs a duty of q outside 5 to 95% (tests/balance/run.tcl).
 
 Runs behind the figures
 -----------------------
@@ -151,9 +151,12 @@ testmode ran its two samples side by side.
    * - bench
      - simulated time
      - run time
-   * - dc (accuracy is the same deck)
+   * - dc
      - 6 us
      - 19 min
+   * - accuracy (each sample; divider, gm_vco, the VCO pair, gmz and the pump)
+     - 2 us, then 1.2 us for each check
+     - 75 CPU-minutes for 30 samples
    * - wake
      - 11 us, 3 us of it with EN low
      - 23 min

@@ -31,7 +31,7 @@ as a signed 8-bit code, from SystemVerilog logic on the 1.2 V digital supply.
 Figures of the first-cut transistor circuit at the typical corner (tt, VIN 1.65 V, 27 C), each from
 one run of `signoff sim signoff/buktick.toml BENCH --corner typical` on 22 December 2026 with the
 project's simulator settings (Gear, reltol 2e-4, KLU), unless the row says otherwise. The other
-corners, the accuracy samples, the model and the flow have not been run; signoff/pending lists
+corners, the model and the flow have not been run; signoff/pending lists
 every open row with its reason.
 
 | row | limit | figure | run | state |
@@ -41,7 +41,7 @@ every open row with its reason.
 | wake_us | at most 3 us | 1.76 us, 4.0 mV overshoot; 1.49 us after test mode; slow_cold not settled within 3 us | wake, EN at 3 us | pending |
 | undershoot_mv | at most 150 mV | 1084 mV; 1118 mV at slow_cold | loadstep (slow_cold as for vout_pct) | not met |
 | load_drop_mv | within 30 mV | -3.2 mV | loadreg at VIN 1.5 V | pending |
-| accuracy_pct | within 3 % | not run | | pending |
+| accuracy_pct | within 3 % | 12 of 30 samples balance, from -1.38 % to +1.01 %; 13 saturate the pump, 5 give no balance | accuracy (balance of the VCO pair, 30 samples, 23 December 2026) | pending |
 | iq_ua | at most 150 uA | 110 uA | iq | met |
 | iq_stretch_ua | at most 50 uA | 110 uA | iq | stretch, not met |
 | powerdown_ua | at most 1 uA | 0.0215 uA | powerdown at fast_hot | met |

@@ -46,6 +46,19 @@ both ramps. The latch is preset only while ENH is low. The inverter that sets th
 weaker than its keeper, so the latch powers up in the "not started" state, and the bias starts on
 1 us and 100 us ramps at -20 and 85 C at every process corner.
 
+## Closed-loop accuracy runs did not settle
+Two mismatch samples of the closed-loop dc deck at typical were still moving after 6 us: fr - ff
+was worth -0.45% and +0.60% of VOUT over the last 2 us, and the first sample sat at a duty of 100%.
+At 3 CPU-minutes a simulated microsecond, 30 such samples long enough to settle would take more
+than all of CI. The accuracy bench now finds the VOUT at which the divider, gm_vco and the two
+rings balance (fr = ff), which is where the integral path holds a settled regulator, and checks that
+the pump can supply what gmz takes from the gate at that point, with a duty of q inside 5 to 95%.
+At typical without mismatch it gives -0.009% and a duty of 55%, against -0.084% and 52.5% from the
+closed-loop dc deck. The same two samples balance at +2.75%, where the pump would need a duty of
+154%, and near +3.1%, which is what the closed-loop runs showed. Over the 30 samples, 13 saturate
+the pump, and in several the rings pull into lock near balance (signoff/pending, accuracy_pct and
+vco_injection_lock).
+
 ## VCO pair mismatch far above its budget (open)
 The fast_hot mismatch run of the VCO pair with both inputs at VREF (make window, 20 samples) gave
 a spread of fr - ff of 2.58 MHz, about 4.7% of f0, against the plan's 0.5%. The current mirrors
@@ -87,17 +100,32 @@ The project keeps Gear at reltol = 2e-4 and takes the KLU solver, which cut the 
 from 248 to 208 s. Even at reltol = 2e-4 dc stopped the same way at slow_cold after 4.2 us (with the
 clock-buffered flip-flops in pd_csd too), so the setting is not safe at every corner either.
 
-## Detector lets q fall in hold-high at typical
-tests/blocks/pd_csd_loop.sp at typical, with the clock-buffered cells in both the prescalers and
-pd_csd, let q fall 12 times during hold-high and released nothing at the reversal. pd_csd went
-back to its original hv_dffr and hv_dffsr, but the same bench with only the prescalers
-clock-buffered still let q fall 15 times in 17.4 periods of hold-high, with no release and 0.86
-periods of hold-low. The earlier pass of this bench that the design review quotes was at
-slow_cold; whether it passed at typical before the clock buffers is not known, so the cause is not
-found. Candidates are the extra delay of the prescalers' flip-flops against pd_csd's hold at the
-terminal count, and pd_csd sampling its latch on the same edge that fires its edge pulse. It stays
-on the list as pd_csd_hold_typical. In the whole circuit at typical the wake shows one release from
-hold-high and no hold-low.
+The NaN was traced by wrapping the kit's compiled PSP model so that the first evaluation raising an
+invalid floating-point operation printed its terminal voltages. The first NaN came from a logarithm
+of a negative number inside PSP at an iterate with the drain at 539 V, the gate at 57 V and the
+internal bulk node at 3.8 kV. Iterates of several volts outside the rails come before it at about
+one time point in a hundred, nearly all on minimum-size logic: the storage and clock nodes of the
+flip-flops and the VCO output buffer. PSP has no Newton voltage limiting, so an inverter output of a
+few femtofarads that the linearisation sees driven at its saturation current for a whole step
+overshoots by volts, and ngspice starts every shorter step from the last iterate rather than from
+the last accepted point. Looser settings make this likelier; dc at typical ran at reltol = 1e-3 with
+chgtol = 1e-15 and at reltol = 5e-4 with a 1 ns step limit, but at the latter iq, loadstep, loadreg
+and both stepring loads stopped. None of the settings cut the run time by more than about a fifth,
+because the time points are set by the VCO edges, so Gear at reltol = 2e-4 stays. An extra 0.5 or
+1 fF on every internal flip-flop net did not stop the runaway either.
+
+## Detector lets q fall in hold-high at typical (open)
+tests/blocks/pd_csd_loop.sp at typical lets q fall 15 times in 17.4 periods of hold-high with vco_r
+2% fast at 100 MHz, and gives no release at the reversal. In hold-high the leading prescaler stops
+at its terminal count and restarts at the next trailing prescaled edge, and the hold is released
+when that edge comes before the next terminal count. The restart comes one trailing prescaler delay
+(6.3 ns at typical) and one flip-flop delay after the trailing VCO edge, and the leading counter then
+waits up to one VCO period for its own next edge. Against that, a 2% error at 100 MHz gains only
+3.1 ns in 16 periods, so most comparisons release the hold. The scheme holds only errors above about
+1/32 of f0 plus the restart delay over 16 periods, 6 to 8% at 50 to 100 MHz. Advancing the restarted
+counter by one count would centre this dead zone near zero at 50 MHz but not at 100 MHz. The item
+stays on the list as pd_csd_hold_typical until the hold keeps the leading ring's phase through the
+restart.
 
 ## Prescaler stuck at its fourth bit
 The prescaler did not count, because its output flip-flop never toggled. SPICE names are not case
