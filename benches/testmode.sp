@@ -3,8 +3,8 @@
 * The test mode runs the bias, gm_vco, the two rings, lshift_dn and tm_logic; the charge pump and
 * the pass device are off and the divider is open. This deck holds that path with the blocks
 * around it as in ip/spice/buktick.spice and ip/spice/core.spice, less pd_csd and cp: with RUN low,
-* pd_csd only holds both prescalers in preset, so each ring sees the clock input of a prescaler's
-* first flip-flop held in reset, which is its whole load from the prescaler. The logic of the
+* pd_csd only holds both prescalers in preset, so each ring sees only a prescaler's clock input,
+* one minimum inverter, which the clock input of a held hv_dffrc reproduces. The logic of the
 * loop is left out because, idle, it would still cost as much simulation time as the rest.
 
 .param ten=200n toff=1 ttm=0.5u ttmoff=1
@@ -22,7 +22,7 @@ xgmv VIN VSS PB FB VREF TMH TMHB IR IF gm_vco
 xvco_r VIN VSS ENH IR CKR vco
 xvco_f VIN VSS ENH IF CKF vco
 
-* first flip-flop of each prescaler, in reset as the preset holds it (D is the preset's d0)
+* clock load of each prescaler: the minimum input inverter of a held flip-flop
 xpr VIN VSS VIN CKR VIN VSS PR PRB hv_dffrc
 xpf VIN VSS VIN CKF VIN VSS PF PFB hv_dffrc
 

@@ -41,7 +41,7 @@ the same wake sequence. Bias-good falls while test mode is on and rises again af
 | bias | beta multiplier on hv MOS and rppd, start-up latch, bias-good delay |
 | gm_vco | PMOS pair (8/8 um) on a 3 uA tail, fixed share of 3.5 uA into each VCO, input mux to VREF in test mode |
 | vco | five current-starved stages with a starved first buffer and two restoring inverters; 55 MHz and 110 MHz/V at typical |
-| prescale | divide by 16 from hv gates and flip-flops that buffer their own clock, preset half a count apart, hold at terminal count |
+| prescale | divide by 16 in a ripple counter of four single-phase dynamic toggle stages behind a two-inverter clock buffer (65 devices), preset half a count apart, hold at terminal count |
 | pd_csd | SR latch on edge pulses and a saturating three-state cycle-slip detector |
 | cp | 5 uA up and down sources switched by q and gated by run |
 | gmz | PMOS pair (240/1 um) on an 11 uA tail, mirrors of 5 and 10 to VG; 0.58 mS, 41 uA |
@@ -69,7 +69,7 @@ has no class-AB output yet.
 | vco pair, slow_cold | f0 32.3 MHz, relative gain 1.39 per volt | tests/blocks/vco_pair_tb.sp in plain ngspice with the kit headers, before the vcopair bench entry existed |
 | gmz | 0.585 mS, 41 uA, systematic offset 0.16 mV, output conductance 4 uS; 21 uA of sink 30 ns after a 40 mV step | gmz_block (tests/blocks/gmz_tb.sp) |
 | gmz, slow_cold | 0.647 mS, 39.5 uA, systematic offset 1.67 mV | gmz_block |
-| prescale, pd_csd | 2.89, 2.90 and 0.90 uA at 50 MHz; set pulse of 2.7 ns (the reset-pulse reading of this run came out negative and is not quoted) | pd_csd_power (tests/blocks/pd_csd_power.sp) |
+| prescale, pd_csd | 2.17, 2.18 and 0.86 uA at 50 MHz; set and reset pulses of 2.7 ns | pd_csd_power (tests/blocks/pd_csd_power.sp) |
 
 ![wake](plots/wake.png)
 

@@ -83,6 +83,9 @@ loop D, master, slave, Q, QB = D with three inversions. Each flip-flop of the pr
 hv_dffsrc) now makes its own sharp true clock from its clock inverter (two devices more), and the
 prescaler bench runs at reltol = 1e-3 at tt, at ss, 1.5 V, -20 C and at ff, 1.8 V, 85 C, where
 before it stopped at tt, and with Gear at reltol = 2e-4 at ss, 1.5 V, -20 C too.
+The prescaler was later rebuilt as a ripple counter of single-phase dynamic toggle stages, in
+which only CK passes a two-inverter buffer and each later stage is clocked by the output of the
+stage below it, with edges of 0.5 ns or less.
 
 The whole circuit still stops at reltol = 1e-3 (0.83 us at typical; 0.71 us with the VCO clocks
 buffered again; 0.56 us with pd_csd removed and the prescalers free from the start; 1.58 us with the
