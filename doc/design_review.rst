@@ -106,7 +106,7 @@ Cases of the second reading
    * - 3
      - in hold-high the leading prescaler is stopped, two trailing edges step the detector down, and the pump loses full output while the error persists
      - fixed
-     - pd_csd holds the leading prescaler only at its terminal count, restarts it at the next trailing edge, and releases the hold only when a trailing edge arrives before that terminal count. The block bench tests/blocks/pd_csd_loop.sp with vco_r 2% fast shows no falling edge of q through 16.5 prescaled periods of hold-high, and one release at the reversal (slow_cold). At typical, with the prescalers' clock-buffered flip-flops, the same bench lets q fall 15 times in hold-high and gives no release; that is open.
+     - pd_csd holds the leading prescaler only at its terminal count, restarts it at the next trailing edge, and releases the hold only when a trailing edge arrives before that terminal count. The block bench tests/blocks/pd_csd_loop.sp with vco_r 2% fast shows no falling edge of q through 16.5 prescaled periods of hold-high, and one release at the reversal (slow_cold). At typical the same bench let q fall 15 times in hold-high with the clock-buffered prescaler (5.9 ns from clock to output); with the prescaler of single-phase toggle stages (3.2 ns) it passes all four checks at typical.
    * - 4
      - the accuracy bench reads VOUT before the slow loop has settled, so it understates the mismatch error and the duty of q
      - fixed
@@ -183,7 +183,15 @@ testmode ran its two samples side by side.
      - under 1 min
 
 A full-circuit microsecond costs about 3 CPU-minutes, and the test-mode path about 1.1; the slow
-corners run faster (dc at slow_hot took 13 min). The locked rows need 4 runs each of dc, wake,
-loadstep and loadreg, 8 of stepring and testmode, 30 accuracy samples and one iq: about 1400
-CPU-minutes, or about 3 hours on 8 cores, of which the accuracy samples take about 570. The whole
-of CI was therefore not run.
+corners run faster (dc at slow_hot took 13 min). A profile of a run shows about 80% of the time in
+the kit's PSP model (its evaluation and the exponentials and powers it calls), so the cost follows
+the number of transistors times the Newton iterations. The VCO pair with bias and gm_vco alone took
+29 s for 2 us; adding the two prescalers, pd_csd and the pump (then 562 of the 789 transistors) added
+only a third more time points but made each iteration six times as long, 243 s in all. Looser
+tolerances did not help (Design failures, Simulator tolerance).
+
+Two changes cut the cost. The prescaler is now a ripple counter of single-phase toggle stages
+with 65 transistors in place of 136, which leaves 647 in the whole circuit. The accuracy samples
+run the balance bench, about 2.5 CPU-minutes each, in place of closed-loop runs that had not
+settled after 6 us. The locked rows then need roughly 850 CPU-minutes. The time of the whole CI run
+on 8 cores is given in signoff/pending under ci_time.

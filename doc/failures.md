@@ -117,18 +117,16 @@ and both stepring loads stopped. None of the settings cut the run time by more t
 because the time points are set by the VCO edges, so Gear at reltol = 2e-4 stays. An extra 0.5 or
 1 fF on every internal flip-flop net did not stop the runaway either.
 
-## Detector lets q fall in hold-high at typical (open)
-tests/blocks/pd_csd_loop.sp at typical lets q fall 15 times in 17.4 periods of hold-high with vco_r
-2% fast at 100 MHz, and gives no release at the reversal. In hold-high the leading prescaler stops
-at its terminal count and restarts at the next trailing prescaled edge, and the hold is released
-when that edge comes before the next terminal count. The restart comes one trailing prescaler delay
-(6.3 ns at typical) and one flip-flop delay after the trailing VCO edge, and the leading counter then
-waits up to one VCO period for its own next edge. Against that, a 2% error at 100 MHz gains only
-3.1 ns in 16 periods, so most comparisons release the hold. The scheme holds only errors above about
-1/32 of f0 plus the restart delay over 16 periods, 6 to 8% at 50 to 100 MHz. Advancing the restarted
-counter by one count would centre this dead zone near zero at 50 MHz but not at 100 MHz. The item
-stays on the list as pd_csd_hold_typical until the hold keeps the leading ring's phase through the
-restart.
+## Detector lets q fall in hold-high at typical
+tests/blocks/pd_csd_loop.sp at typical let q fall 15 times in 17.4 periods of hold-high with vco_r
+2% fast at 100 MHz, and gave no release at the reversal. In hold-high the leading prescaler stops at
+its terminal count and restarts at the next trailing prescaled edge, and the hold is released when
+that edge comes before the next terminal count. A 2% error at 100 MHz gains only 3.1 ns in 16
+periods, while the clock-buffered ripple counter took 5.9 ns from its clock to its output, so the
+restart lag was larger than the gain and most comparisons released the hold. With the prescaler
+rebuilt from single-phase toggle stages (3.2 ns) the same bench at typical passes all four checks:
+no fall of q in 17.4 periods of hold-high, one release at the reversal and 13.9 periods of hold-low.
+The other corners of this bench were not run again with the new prescaler.
 
 ## Prescaler stuck at its fourth bit
 The prescaler did not count, because its output flip-flop never toggled. SPICE names are not case
