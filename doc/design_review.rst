@@ -32,7 +32,7 @@ Findings of the plan review
      - after a wake a two-state detector flips between hold-high and hold-low and rings VOUT at 1 MHz
      - fatal
      - saturating three-state detector, two like edges step it one state, preset to hold-high
-     - wake at typical (EN at 3 us): 1 release from hold-high and 0 entries into hold-low, after EN and after test mode; load step at typical: no hold entered, 0 releases and 0 hold-low entries; hold and release shown by the block bench tests/blocks/pd_csd_loop.sp at slow_cold; at typical that bench now lets q fall in hold-high and gives no release, open as pd_csd_hold_typical
+     - wake at typical (EN at 3 us): 1 release from hold-high and 0 entries into hold-low, after EN and after test mode; load step at typical: no hold entered, 0 releases and 0 hold-low entries; hold and release shown by the block bench tests/blocks/pd_csd_loop.sp at slow_cold and, with the new prescaler, at typical
    * - R4
      - power-down at fast_hot: VG at VIN against a precharged CLF drives 0.26 mA through Rz
      - fatal
