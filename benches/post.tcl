@@ -215,22 +215,26 @@ proc detector_events {waves t1 t2} {
     return [list $releases $entries]
 }
 
-proc wake {waves} {
+# the wake after EN, ended by test mode or by the run; with after_test, also the wake after test mode
+proc wake {waves after_test} {
     set time [column $waves time]
     set vout [column $waves vout]
     set t_en [constant $waves en_at]
     set t_tm [constant $waves tm_at]
     set t_tmoff [constant $waves tmoff_at]
-    lassign [wake_from $time $vout $t_en $t_tm] wake_us overshoot_mv
+    set t_end [lindex $time end]
+    lassign [wake_from $time $vout $t_en [expr {min($t_tm, $t_end)}]] wake_us overshoot_mv
     figure wake_us $wake_us
     figure overshoot_mv $overshoot_mv
-    lassign [wake_from $time $vout $t_tmoff [lindex $time end]] wake_us overshoot_mv
-    figure wake_after_test_us $wake_us
-    figure overshoot_after_test_mv $overshoot_mv
-    lassign [detector_events $waves $t_en $t_tm] releases entries
+    lassign [detector_events $waves $t_en [expr {min($t_tm, $t_end)}]] releases entries
     figure releases $releases
     figure hold_low_entries $entries
-    lassign [detector_events $waves $t_tmoff [lindex $time end]] releases entries
+    if {!$after_test} return
+    if {$t_tmoff >= $t_end} {fail "test mode does not end within the run"}
+    lassign [wake_from $time $vout $t_tmoff $t_end] wake_us overshoot_mv
+    figure wake_after_test_us $wake_us
+    figure overshoot_after_test_mv $overshoot_mv
+    lassign [detector_events $waves $t_tmoff $t_end] releases entries
     figure releases_after_test $releases
     figure hold_low_entries_after_test $entries
 }
@@ -334,7 +338,8 @@ if {[info script] eq $argv0} {
     switch -- $bench {
         dc {operating_point $waves 2e-6}
         iq {iq $waves}
-        wake {wake $waves}
+        wake {wake $waves 0}
+        wake_test {wake $waves 1}
         loadstep {loadstep $waves}
         loadreg {loadreg $waves}
         stepring {stepring $waves}

@@ -1,8 +1,8 @@
-* wake: EN step at 1 mA, then the same wake after test mode
+* wake: EN step at 1 mA; the wake after test mode is benches/wake_test.sp
 
 * EN waits for the VOUT discharge after the VIN ramp, so that the wake starts from 0 V
 
-.param ten=3u toff=1 ttm=7u ttmoff=8u iload=1m
+.param ten=3u toff=1 ttm=1 ttmoff=2 iload=1m
 .csparam ten={ten}
 .include "$ROOT/ip/spice/buktick.spice"
 .include "$ROOT/benches/common.inc"
@@ -15,7 +15,7 @@ bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.2)
 .control
 set xtrtol=7
 save vout vin xdut.bgood xdut.xcore.q xdut.xcore.xpd.high xdut.xcore.xpd.low
-tran 2n 11u uic
+tran 2n 7u uic
 linearize vout vin xdut.bgood xdut.xcore.q xdut.xcore.xpd.high xdut.xcore.xpd.low
 let high = v(xdut.xcore.xpd.high)
 let low = v(xdut.xcore.xpd.low)

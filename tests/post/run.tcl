@@ -122,7 +122,8 @@ proc wake_rows {} {
     }
     return $rows
 }
-set figures [run_post wake [write_waves wake_known {time vin vout bgood q high low en_at tm_at tmoff_at} [wake_rows]]]
+set wake_names {time vin vout bgood q high low en_at tm_at tmoff_at}
+set figures [run_post wake_test [write_waves wake_known $wake_names [wake_rows]]]
 expect_figure "wake from EN" $figures wake_us 1.956 0.003
 expect_figure "wake overshoot" $figures overshoot_mv 0.0 0.1
 expect_figure "wake after test mode" $figures wake_after_test_us 1.5417 0.003
@@ -130,6 +131,29 @@ expect_figure "overshoot after test mode" $figures overshoot_after_test_mv 28.8 
 expect_figure "one release after EN" $figures releases 1 0
 expect_figure "one release after test mode" $figures releases_after_test 1 0
 expect_figure "no hold-low after EN" $figures hold_low_entries 0 0
+
+# the locked wake row's run holds no test mode: test mode set after the end, run ended at 6 us
+set rows {}
+foreach row [wake_rows] {
+    if {[lindex $row 0] <= 6e-6} {lappend rows [lreplace $row end-1 end 1.0 2.0]}
+}
+set figures [run_post wake [write_waves wake_en_only $wake_names $rows]]
+expect_figure "wake from EN, no test mode" $figures wake_us 1.956 0.003
+expect_figure "one release, no test mode" $figures releases 1 0
+if {[dict exists $figures wake_after_test_us]} {
+    puts "FAIL wake without test mode: wake_after_test_us printed"
+    incr failed
+} else {
+    puts "ok   wake without test mode: no figure after test mode"
+    incr passed
+}
+# the after-test run refuses a waveform that ends inside test mode
+set rows {}
+foreach row [wake_rows] {
+    if {[lindex $row 0] <= 6.5e-6} {lappend rows $row}
+}
+set figures [run_post wake_test [write_waves wake_cut $wake_names $rows]]
+expect_failure "wake_test ended in test mode" $figures "does not end within the run"
 
 # load step: a 80 mV dip after the step at 5 us, 2 mV of ripple before it
 proc step_rows {depth} {

@@ -82,6 +82,7 @@ signoff/pending with its reason, which CI prints.
 | `make netlists` | leaf netlists from ip/xschem into build/xschem |
 | `make rtl` | build/rtl/tm_logic.vvp for d_cosim |
 | `make tests` | the reset test of tm_logic and the tests of the benches' post-processing and of the window derivation |
+| `make wake-test` | the wake after EN and after test mode at typical and slow_cold, with the detector's releases |
 | `make window` | the fast_hot mismatch run of the VCO pair and the window W derived from it |
 | `make signoff` | `signoff run` on every row |
 
