@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := bias gm_vco vco prescale pd_csd cp gmz loopfilter pass divider lshift_up lshift_dn cload mode hv_dffrc
+LEAVES := bias gm_vco vco prescale pd_csd cp gmz loopfilter pass divider lshift_up lshift_dn cload mode hv_inv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SCHEMATICS := $(wildcard ip/xschem/*.sch ip/xschem/*.sym)
 CONFIG := signoff/buktick.toml

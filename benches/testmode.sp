@@ -2,10 +2,11 @@
 *
 * The test mode runs the bias, gm_vco, the two rings, lshift_dn and tm_logic; the charge pump and
 * the pass device are off and the divider is open. This deck holds that path with the blocks
-* around it as in ip/spice/buktick.spice and ip/spice/core.spice, less pd_csd and cp: with RUN low,
-* pd_csd only holds both prescalers in preset, so each ring sees only a prescaler's clock input,
-* one minimum inverter, which the clock input of a held hv_dffrc reproduces. The logic of the
-* loop is left out because, idle, it would still cost as much simulation time as the rest.
+* around it as in ip/spice/buktick.spice and ip/spice/core.spice, less the prescalers, pd_csd and
+* cp: with RUN low, pd_csd holds both prescalers in preset, so a ring sees only its prescaler's
+* clock buffer, an hv_inv and a second inverter, which this deck keeps at the prescaler's sizes;
+* the held toggle stages behind them are left out. The logic of the loop is left out because,
+* idle, it would still cost as much simulation time as the rest.
 
 .param ten=200n toff=1 ttm=0.5u ttmoff=1
 .csparam vhalf={vdd/2}
@@ -22,9 +23,13 @@ xgmv VIN VSS PB FB VREF TMH TMHB IR IF gm_vco
 xvco_r VIN VSS ENH IR CKR vco
 xvco_f VIN VSS ENH IF CKF vco
 
-* clock load of each prescaler: the minimum input inverter of a held flip-flop
-xpr VIN VSS VIN CKR VIN VSS PR PRB hv_dffrc
-xpf VIN VSS VIN CKF VIN VSS PF PFB hv_dffrc
+* each prescaler's clock buffer, sized as in prescale; its output cki drives only held stages
+xpr VIN VSS CKR CKRB hv_inv
+xmpr CKRI CKRB VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
+xmnr CKRI CKRB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+xpf VIN VSS CKF CKFB hv_inv
+xmpf CKFI CKFB VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
+xmnf CKFI CKFB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 
 xgmz VIN VSS PB FB VREF ARM VG gmz
 xlf VIN VSS VG LF ARM PRE PREB PB loopfilter
@@ -53,7 +58,7 @@ xdut vin 0 vout vref en tm clk vdig sdo sdv tm_path
 .control
 set xtrtol=7
 save vin xdut.ckr xdut.ckf sdo sdv
-tran 2n 32u uic
+tran 2n 30u uic
 
 * vco frequencies over 300 cycles inside the window
 let half = vhalf

@@ -128,6 +128,19 @@ rebuilt from single-phase toggle stages (3.2 ns) the same bench at typical passe
 no fall of q in 17.4 periods of hold-high, one release at the reversal and 13.9 periods of hold-low.
 The other corners of this bench were not run again with the new prescaler.
 
+## Release from hold-high after a wake waits for VOUT to run high (open)
+The wake deck with test mode (benches/wake_test.sp, run on 23 December 2026 as the wake bench
+before it was split, EN at 3 us, 1 mA) shows the detector in hold-high with q high for most of the
+wake. At typical it stays there until 6.5 us, 3.5 us after EN, while VOUT passes 1.2 V at about
+5.1 us and reaches 1.2132 V (1.1% high) before the release; the 2% wake row is met (1.75 us), but
+the error is the one that R12 of the design review named, smaller. At slow_cold the detector
+releases at 4.2 us, while VOUT is still near 0, enters hold-high again at 5.0 us and is still in it
+at 7 us with VOUT at 1.2034 V and rising; after test mode it stays in hold-high to the end of the
+run. The cause is that the hold is released only when a trailing prescaled edge comes before the
+leading prescaler's terminal count, and near the target the two rings differ by well under 1%,
+so the trailing ring needs microseconds to gain that phase. No fix is built yet: a release on
+the sign of the error at FB, or a shorter hold count near balance, are the candidates.
+
 ## Prescaler stuck at its fourth bit
 The prescaler did not count, because its output flip-flop never toggled. SPICE names are not case
 sensitive, so the internal slave node `s` of hv_dffsr was the same net as its set pin `S`. The node
@@ -182,4 +195,6 @@ between EN and test mode, refused its reading at slow_cold because VOUT reached 
 ## Test-mode bench named a cell that was not in the netlists
 The first test-mode deck loaded each ring with an hv_dffr, which signoff does not supply, since it
 supplies only the listed cells that a deck uses; both samples stopped on an unknown subcircuit. The
-prescalers' input flip-flop, hv_dffrc, is now a listed cell.
+prescalers' input flip-flop, hv_dffrc, became a listed cell. Since the prescaler was rebuilt, the
+test-mode and balance decks load each ring with the prescaler's own clock buffer (a listed hv_inv
+and a second inverter of the same sizes), which also takes 40 transistors out of each run.
