@@ -135,8 +135,12 @@ else
 end
 
 * bgood must drop with arm and rise again after it
-if tdrop < 2.6e-6 or tregood < tarm or tarm < 0
-  echo "error: bgood did not re-arm"
+* bgood must fall with ARM at 2.6 us and rise again after ARM returns at 3.1 us; that is seen only
+* when bgood was up before ARM fell, and a later bgood already fails start_us
+if tgood > 0 and tgood < 2.6e-6
+  if tdrop < 2.6e-6 or tregood < tarm or tarm < 0
+    echo "error: bgood did not re-arm"
+  end
 end
 .endc
 

@@ -22,32 +22,32 @@ Findings of the plan review
      - 5 mA at typical: charge-pump pulses step VG by Icp·Rz and give 27 to 40 mV of ripple at VOUT
      - fatal
      - the pump drives LF, the CLF side of Rz, so CLF integrates its pulses
-     - dc at 1 mA, typical: 7.2 mV peak to peak; stepring at 5 mA, typical: 10.6 mV before the step
+     - dc at 1 mA, typical: 7.2 mV peak to peak; stepring at 5 mA, typical: 16.3 mV before the step, above the 10 mV budget (open as ripple_5ma)
    * - R2
      - divider-only load at typical: the loop crosses below its zeros and oscillates, so iq has no settled value
      - fatal
      - prescalers of 16 ahead of pd_csd, a 40 kOhm divider (about 30 uA) as the minimum load
-     - iq at typical: 109.9 uA with a ring ratio of 0.028 after a 3 uA step at the divider-only load
+     - iq at typical: 109.8 uA with a ring ratio of 0.036 after a 3 uA step at the divider-only load
    * - R3
      - after a wake a two-state detector flips between hold-high and hold-low and rings VOUT at 1 MHz
      - fatal
      - saturating three-state detector, two like edges step it one state, preset to hold-high
-     - wake at typical (EN at 3 us): 1 release from hold-high and 0 entries into hold-low, after EN and after test mode; load step at typical: no hold entered, 0 releases and 0 hold-low entries; hold and release shown by the block bench tests/blocks/pd_csd_loop.sp at slow_cold and, with the new prescaler, at typical
+     - wake at every corner (EN at 3 us): no entry into hold-low, 1 release from hold-high (2 at slow_hot); load step at every corner that ran: no hold entered, 0 releases; after test mode (wake_test) 2 releases at typical and none at slow_cold, where the detector stays in hold-high (open as wake_release_slow); hold and release shown by the block bench tests/blocks/pd_csd_loop.sp at slow_cold and, with the new prescaler, at typical
    * - R4
      - power-down at fast_hot: VG at VIN against a precharged CLF drives 0.26 mA through Rz
      - fatal
      - no precharge while off, VG and LF both held at VIN when off
-     - powerdown at fast_hot: 0.0215 uA; VOUT falls from 1.77 V to 0.096 V in 6 us
+     - powerdown at fast_hot: 0.0207 uA; VOUT falls from 1.77 V to 0.096 V in 6 us
    * - R5
      - iq at typical reaches 153 uA with a PMOS-input gmz at 1 mS
      - fatal
      - Gz 0.6 mS on about 60 uA, Rz 4 kOhm, CLF 133 pF, Icp 5 uA
-     - iq at typical: 109.9 uA against 150 uA; gmz alone 41 uA and 0.58 mS (tests/blocks/gmz_tb.sp)
+     - iq at typical: 109.8 uA against 150 uA; gmz alone 41 uA and 0.58 mS (tests/blocks/gmz_tb.sp)
    * - R6
      - 5 mA at slow_cold: the FB node's pole falls under the crossover and margin drops to 30 to 43 deg
      - serious
      - 40 kOhm divider with cap_cmim across both legs, C_top = C_bot + C_FB
-     - stepring at 5 mA, typical: ring ratio 0.023; the slow corners and pm_heavy_deg are not run yet
+     - stepring at 5 mA: ring ratio 0.017 at typical, 0.035 at slow_hot, @SRFH@ at fast_hot and no second extremum at slow_cold; pm_heavy_deg is not built yet
    * - R7
      - rhigh matching gives 14.6 mV at FB at 3 sigma for minimum-width legs
      - serious
@@ -77,12 +77,12 @@ Findings of the plan review
      - wake at typical and slow_cold: release from hold-high waits 0 to N VCO cycles, VOUT runs 3.3% high
      - fatal
      - the leading prescaler is held while the detector holds, both preset half a count apart on release, LF precharged during the bias start
-     - wake at typical, EN at 3 us: 1.76 us to 2%, 4.0 mV overshoot, 1 release from hold-high, no hold-low; after test mode 1.49 us, 2.2 mV, 1 release; at slow_cold (with the clock-buffered flip-flops still in pd_csd) VOUT moved only 1.2 us after EN and reached 1.2 V about 2.8 us after it, not settled when test mode came 3 us after EN, so the bench now waits 4 us; with only the divider as load the wake lifts VOUT to VIN (iq), open
+     - wake (EN at 3 us, CI run): 1.754 us to 2% with 4.6 mV of overshoot at typical, 3.068 us and 4.3 mV at slow_cold, each with 1 release from hold-high and no hold-low; after test mode (the wake deck as it stood before it was split, the same as benches/wake_test.sp but for its output file, signoff sim on 23 December 2026): 1.364 us, 7.7 mV and 2 releases at typical, 2.134 us, 9.4 mV and no release at slow_cold. The release comes late: at typical the detector holds until 3.5 us after EN while VOUT runs 1.1% high, and at slow_cold it enters hold-high again (open as wake_release_slow, with wake_us at slow_cold); with only the divider as load the wake lifts VOUT to VIN (iq), open
    * - R13
      - the zeros are a complex pair with damping 0.45, ring ratios 0.37 to 0.65
      - fatal
      - N = 16 and Icp = 5 uA
-     - stepring at typical: 0.0085 at 0.1 mA, 0.023 at 5 mA; iq's ring ratio at the divider-only load 0.028
+     - stepring at typical: 0.0022 at 0.1 mA, 0.017 at 5 mA; iq's ring ratio at the divider-only load 0.036
 
 Cases of the second reading
 ---------------------------

@@ -28,35 +28,38 @@ as a signed 8-bit code, from SystemVerilog logic on the 1.2 V digital supply.
 
 ## Results
 
-Figures of the first-cut transistor circuit at the typical corner (tt, VIN 1.65 V, 27 C), each from
-one run of `signoff sim signoff/buktick.toml BENCH --corner typical` on 22 December 2026 with the
-project's simulator settings (Gear, reltol 2e-4, KLU), unless the row says otherwise. The other
-corners, the model and the flow have not been run; signoff/pending lists
-every open row with its reason.
+Figures of the first-cut transistor circuit (schematic with estimated wire loads) from the whole
+CI run of 23 December 2026 (`.ci/run` in a clean clone with an empty HOME, 8 cores; its
+`signoff run` wrote each figure below), with the project's simulator settings (Gear, reltol 2e-4,
+KLU). The typical corner is tt, VIN 1.65 V, 27 C; the others are in signoff/buktick.limits.toml.
+The model, the loop gain and the flow are not built; signoff/pending lists every open row with its
+reason. The verdict of that run is SIGNOFF OPEN: every failing item is on the pending list.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| vout_typical_pct | within 1 % | -0.084 % | dc (settled to 0.0018 %, duty of q 52 %) | met |
-| vout_pct | within 1.5 % | -0.084 %; -0.27 % at slow_hot; stopped at slow_cold | dc (slow corners with the clock-buffered flip-flops also in pd_csd) | pending |
-| wake_us | at most 3 us | 1.76 us, 4.0 mV overshoot; 1.49 us after test mode; slow_cold not settled within 3 us | wake, EN at 3 us | pending |
-| undershoot_mv | at most 150 mV | 1084 mV; 1118 mV at slow_cold | loadstep (slow_cold as for vout_pct) | not met |
-| load_drop_mv | within 30 mV | -3.2 mV | loadreg at VIN 1.5 V | pending |
-| accuracy_pct | within 3 % | 12 of 30 samples balance, from -1.38 % to +1.01 %; 13 saturate the pump, 5 give no balance | accuracy (balance of the VCO pair, 30 samples, 23 December 2026) | pending |
-| iq_ua | at most 150 uA | 110 uA | iq | met |
-| iq_stretch_ua | at most 50 uA | 110 uA | iq | stretch, not met |
-| powerdown_ua | at most 1 uA | 0.0215 uA | powerdown at fast_hot | met |
-| testmode_code_lsb | within 2 LSB | 0.86 and 0.23 LSB (codes 78 and 13); at fast_hot 0.52 and -0.13 LSB (codes 84 and 15) | testmode, two samples | pending |
-| step_ring_ratio | at most 0.3 | 0.0085 (0.1 mA), 0.023 (5 mA) | stepring | pending |
-| bias_start_us | at most 1 us | 0.13 us at -20 and 85 C | biasstart | met |
+| vout_typical_pct | within 1 % | -0.247 % (settled to 0.010 %, duty of q 47 %) | dc | met |
+| vout_pct | within 1.5 % | -0.247 % typical, -0.158 % slow_cold, -0.086 % slow_hot, -0.237 % fast_hot | dc | met |
+| wake_us | at most 3 us | 1.754 us typical, 3.068 us slow_cold, 1.886 us slow_hot, 0.848 us fast_hot | wake, EN at 3 us | pending |
+| undershoot_mv | at most 150 mV | 1084 mV typical, 1100 mV slow_hot, 973 mV fast_hot; slow_cold stopped ("timestep too small") | loadstep | pending |
+| load_drop_mv | within 30 mV | -10.5 mV typical, -5.7 mV slow_cold, +5.5 mV slow_hot, -0.4 mV fast_hot | loadreg at VIN 1.5 V | met |
+| accuracy_pct | within 3 % | @ACC@ | accuracy (balance of the VCO pair, 30 samples at typical) | pending |
+| iq_ua | at most 150 uA | 109.8 uA | iq | met |
+| iq_stretch_ua | at most 50 uA | 109.8 uA | iq | stretch, not met |
+| powerdown_ua | at most 1 uA | 0.0207 uA at fast_hot | powerdown | met |
+| testmode_code_lsb | within 2 LSB | @TM@ | testmode, two samples at each corner | @TMSTATE@ |
+| step_ring_ratio | at most 0.3 | typical 0.0022 (0.1 mA) and 0.017 (5 mA); 0.035 at most elsewhere; slow_cold at 0.1 mA stopped ("timestep too small") | stepring | pending |
+| bias_start_us | at most 1 us | 0.114 to 0.151 us at -20 and 85 C at every corner | biasstart | met |
 | pm_light_deg, pm_heavy_deg | at least 45 deg | not built | | pending |
 | model_wake_pct | within 15 % | not built | | pending |
 | logic and flow rows | | not built | | pending |
 
-Other figures at typical: ripple at VOUT 7.2 mV at 1 mA (dc) and 10.6 mV at 5 mA (stepring);
-ring ratio 0.028 at the divider-only load (iq); one release of the cycle-slip detector from
-hold-high and no hold-low in each wake, and no hold in the load step. With only the divider as load the wake
-lifts VOUT to VIN, which stays open. The plots are doc/plots/wake.png and doc/plots/loadstep.png,
-drawn by benches/plot.tcl from those runs.
+Other figures at typical from the same run: ripple at VOUT 7.2 mV at 1 mA (dc) and 16.3 mV at
+5 mA (stepring); ring ratio 0.036 at the divider-only load (iq); one release of the cycle-slip
+detector from hold-high and no hold-low in the wake, and no hold in the load step. The detector
+releases late, 3.5 us after EN with VOUT 1.1 % high (Design failures), and with only the divider
+as load the wake lifts VOUT to VIN; both stay open. The plots are doc/plots/wake.png and
+doc/plots/loadstep.png, drawn by benches/plot.tcl from the typical wake and loadstep runs of
+that CI run.
 
 ![wake](doc/plots/wake.png)
 

@@ -117,6 +117,13 @@ and both stepring loads stopped. None of the settings cut the run time by more t
 because the time points are set by the VCO edges, so Gear at reltol = 2e-4 stays. An extra 0.5 or
 1 fF on every internal flip-flop net did not stop the runaway either.
 
+With the prescaler of single-phase toggle stages, the whole CI run of 23 December 2026 still met
+two such stops at reltol = 2e-4, both at slow_cold: loadstep at 5.65 us, 1.65 us after the 0.1 to
+3 mA step while VOUT was near its lowest, and stepring at 0.1 mA at 1.31 us, in the wake, where
+VOUT had risen to 1.49 V ("trouble with node vref"). Both rows were already open for other
+reasons (undershoot_mv, and step_ring_ratio through its pending row); dc and wake at slow_cold ran
+through. The cause is left open with the rows.
+
 ## Detector lets q fall in hold-high at typical
 tests/blocks/pd_csd_loop.sp at typical let q fall 15 times in 17.4 periods of hold-high with vco_r
 2% fast at 100 MHz, and gave no release at the reversal. In hold-high the leading prescaler stops at
@@ -140,6 +147,16 @@ run. The cause is that the hold is released only when a trailing prescaled edge 
 leading prescaler's terminal count, and near the target the two rings differ by well under 1%,
 so the trailing ring needs microseconds to gain that phase. No fix is built yet: a release on
 the sign of the error at FB, or a shorter hold count near balance, are the candidates.
+
+## Planted start-up fault read as a voided run
+The whole CI run of 23 December 2026 applied tests/faults/bias_starved_startup.patch, which starves
+the start-up branch of bias, and the sign-off did not count it as caught: at typical and fast_hot
+the bias started 1.13 to 1.63 us after EN, which misses bias_start_us, but at the slow corners it
+started only 2.4 us after EN, after the bench had already lowered ARM, so bgood had no drop and
+re-arm to measure and the bench voided those runs. The bench now checks the re-arm only when bgood
+was up before ARM fell, and lists the two re-arm measures as allowed to find nothing. With the
+fault, signoff sim biasstart gives 1.13 to 2.39 us at every corner and both temperatures, all
+missing the row; without it the figures stay at 0.114 to 0.151 us.
 
 ## Prescaler stuck at its fourth bit
 The prescaler did not count, because its output flip-flop never toggled. SPICE names are not case
