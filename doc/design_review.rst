@@ -47,17 +47,17 @@ Findings of the plan review
      - 5 mA at slow_cold: the FB node's pole falls under the crossover and margin drops to 30 to 43 deg
      - serious
      - 40 kOhm divider with cap_cmim across both legs, C_top = C_bot + C_FB
-     - stepring at 5 mA: ring ratio 0.017 at typical, 0.035 at slow_hot, @SRFH@ at fast_hot and no second extremum at slow_cold; pm_heavy_deg is not built yet
+     - stepring at 5 mA: ring ratio 0.017 at typical, 0.035 at slow_hot, 0.051 at fast_hot and no second extremum at slow_cold; pm_heavy_deg is not built yet
    * - R7
      - rhigh matching gives 14.6 mV at FB at 3 sigma for minimum-width legs
      - serious
      - legs of about 446 um2 each
-     - accuracy at typical, 30 samples: the 12 samples that balance lie from -1.38% to +1.01%; the VCO pair's spread (2.58 MHz at fast_hot, make window) puts the balance points of the other samples from -6.0% to +7.1%
+     - accuracy at typical, 30 samples (CI run): the 11 samples that balance lie from -1.31% to +1.02%; the VCO pair's spread (2.58 MHz at fast_hot, make window) puts the balance points of 13 others from -6.09% to +7.02%, and 6 give no balance (2 within 4 checks, 4 with the rings in lock)
    * - R8
      - at 3 sigma the pump's range is smaller than what it must cancel, so q sits at its limit
      - serious
      - Icp 5 uA with a range of 4.5 uA, gmz offset held near 1 mV sigma
-     - dc at typical: duty of q 52.5%; accuracy at typical: 13 of 30 samples would need a duty outside 5 to 95%, so R8 holds for this first cut
+     - dc: duty of q 47.4% at typical and 47 to 54% at the other corners; accuracy at typical (CI run): 13 of 30 samples would need a duty outside 5 to 95%, so R8 holds for this first cut
    * - R9
      - testmode at fast_hot with W from typical spans only 2 sigma, so samples saturate
      - serious
@@ -67,12 +67,12 @@ Findings of the plan review
      - the testmode row had no samples and could not show a sign or scale error
      - serious
      - the row runs two mismatch samples at every corner
-     - testmode at typical, two samples: codes 78 and 13 against 77.1 and 12.8 expected, errors 0.86 and 0.23 LSB; at fast_hot codes 84 and 15, errors 0.52 and -0.13 LSB; the slow corners are not run yet
+     - testmode, two samples at each corner (CI run): codes 78 and 13 against 77.5 and 12.6 expected at typical (0.54 and 0.38 LSB); errors from -0.93 LSB (slow_cold) to +1.43 LSB (slow_hot), with codes from 11 to 84; the nominal run without mismatch reads a code of 1 for equal frequencies, a one-count offset that is not explained yet
    * - R11
      - the test-mode deck is the critical path of CI
      - serious
      - the testmode deck holds only the test-mode path (the rest of the core is idle in test mode), benches shortened, minutes on the bench
-     - run times at typical are in the table of bench costs below: the locked rows need about 3 hours on 8 cores, so CI was not run whole; open as ci_time
+     - the whole CI run of 23 December 2026 took 4660 s (78 min) on 8 cores, over the 30-minute aim and within the 2-hour limit; each bench's cost is in the table below; open as ci_time
    * - R12
      - wake at typical and slow_cold: release from hold-high waits 0 to N VCO cycles, VOUT runs 3.3% high
      - fatal
@@ -102,7 +102,7 @@ Cases of the second reading
    * - 2
      - with EN low or in test mode nothing pulls VOUT down, so pass leakage charges it toward VIN
      - fixed
-     - An hv NMOS in series with 10 kOhm of rppd discharges VOUT whenever the loop is not armed (off and test). The powerdown bench starts VOUT at 1.2 V; the VIN ramp of the bench lifts it to 1.77 V, and it falls to 0.096 V by 6 us at fast_hot, with 0.0215 uA from VIN.
+     - An hv NMOS in series with 10 kOhm of rppd discharges VOUT whenever the loop is not armed (off and test). The powerdown bench starts VOUT at 1.2 V; the VIN ramp of the bench lifts it to 1.77 V, and it falls to 0.096 V by 6 us at fast_hot, with 0.0207 uA from VIN (CI run of 23 December 2026).
    * - 3
      - in hold-high the leading prescaler is stopped, two trailing edges step the detector down, and the pump loses full output while the error persists
      - fixed
@@ -115,19 +115,18 @@ Cases of the second reading
 Runs behind the figures
 -----------------------
 
-Every figure above comes from one run of `signoff sim signoff/buktick.toml BENCH --corner typical`
-(powerdown at fast_hot) on 22 December 2026, with Gear's method, reltol = 2e-4, the KLU solver and a
-2 ns maximum step, except where the row names a block bench or the window run. In these runs the
-prescalers' flip-flops make their own sharp true clock (Design failures, Simulator tolerance). The wake bench
-waits until 3 us for EN, after the VOUT bump of the supply ramp has discharged, and then wakes
-with 4 mV of overshoot at 1 mA; the iq run shows that with only the divider as load the same wake
-drives VOUT to VIN, which stays open. The load step shows that without a class-AB output gmz cannot
-pull VG down fast enough: VOUT falls to about 0.12 V and recovers in about 1.5 us. A few runs at other
-corners came before pd_csd returned to its original flip-flops, with the clock-buffered ones in it
-too: dc at slow_hot (-0.27 %), dc at slow_cold (stopped with "timestep too small" at 4.2 us),
-loadstep at slow_cold (1118 mV) and wake at slow_cold (quoted under R12); testmode at fast_hot does
-not contain pd_csd. The other corners of the transistor rows, the 30 accuracy samples and the loop
-gain were not run.
+The transistor figures above come from the whole CI run of 23 December 2026 (`.ci/run` in a clean
+clone with an empty HOME, 8 cores), whose `signoff run` ran every row at every corner it names,
+with Gear's method, reltol = 2e-4, the KLU solver and a 2 ns maximum step; figures of block benches,
+of the window run and of the wake after test mode name their own runs. The wake bench waits until
+3 us for EN, after the VOUT bump of the supply ramp has discharged; the iq run shows that with
+only the divider as load the same wake drives VOUT to VIN, which stays open. The load step shows
+that without a class-AB output gmz cannot pull VG down fast enough: VOUT falls to about 0.12 V and
+recovers in about 1.5 us. The loadreg reading at 5 mA is taken over the last microsecond of an
+11 us run, and VOUT was still rising there by 0.55 mV/us at typical and 1.8 mV/us at slow_cold; the
+figures meet the row by more than 19 mV, so the run was not lengthened. Two runs stopped with
+"timestep too small", loadstep and stepring at 0.1 mA, both at slow_cold (Design failures,
+Simulator tolerance). The loop gain and the model were not run, as they are not built.
 
 Headroom at slow_cold
 ---------------------
@@ -142,56 +141,83 @@ shortened for speed and is open.
 Cost of one run of each bench
 -----------------------------
 
-Wall-clock times of the typical runs above, with eight to twelve runs sharing eight cores;
-testmode ran its two samples side by side.
+From the whole CI run of 23 December 2026, eight runs sharing eight cores: the minutes of each
+run summed over its runs, and its longest run. The CI run took 4660 s in all, 4644 s of them in
+`signoff run`, and 566 CPU-minutes of simulation.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - simulated time
-     - run time
+     - runs
+     - minutes, all runs
+     - longest run
    * - dc
      - 6 us
-     - 19 min
-   * - accuracy (each sample; divider, gm_vco, the VCO pair, gmz and the pump)
+     - 4
+     - 55
+     - 19.0 (fast_hot)
+   * - accuracy (balance of the VCO pair; divider, gm_vco, the rings with their prescalers' clock buffers, gmz and the pump)
      - 2 us, then 1.2 us for each check
-     - 75 CPU-minutes for 30 samples
+     - 30
+     - 33
+     - 2.0
    * - wake
-     - 11 us, 3 us of it with EN low
-     - 23 min
+     - 7 us, 3 us of it with EN low
+     - 4
+     - 38
+     - 12.5 (fast_hot)
    * - loadstep
      - 6 us
-     - 17 min
+     - 4
+     - 52
+     - 16.3 (fast_hot)
    * - loadreg
      - 11 us
-     - 28 min
-   * - stepring (each load)
+     - 4
+     - 85
+     - 27.6 (fast_hot)
+   * - stepring
      - 7 us
-     - 20 min
+     - 8
+     - 95
+     - 16.2 (fast_hot, 0.1 mA)
    * - iq
      - 10 us
-     - 28 min
-   * - testmode (each sample, test-mode path only)
-     - 32 us
-     - 37 min, 38 min at fast_hot
+     - 1
+     - 23
+     - 23.1
+   * - testmode (test-mode path only)
+     - 30 us
+     - 8
+     - 185
+     - 30.5 (fast_hot)
    * - powerdown (fast_hot)
      - 6.1 us
-     - under 1 min
+     - 1
+     - 0.5
+     - 0.5
    * - biasstart (bias alone, two temperatures)
      - 6 us
-     - under 1 min
+     - 8
+     - 0.6
+     - 0.1
 
-A full-circuit microsecond costs about 3 CPU-minutes, and the test-mode path about 1.1; the slow
-corners run faster (dc at slow_hot took 13 min). A profile of a run shows about 80% of the time in
-the kit's PSP model (its evaluation and the exponentials and powers it calls), so the cost follows
-the number of transistors times the Newton iterations. The VCO pair with bias and gm_vco alone took
-29 s for 2 us; adding the two prescalers, pd_csd and the pump (then 562 of the 789 transistors) added
-only a third more time points but made each iteration six times as long, 243 s in all. Looser
-tolerances did not help (Design failures, Simulator tolerance).
+A full-circuit microsecond costs about 2 to 3 CPU-minutes and the test-mode path about 1; the slow
+corners run faster than typical and fast_hot slower, as the rings run slower or faster. A profile
+of a run shows about 80% of the time in the kit's PSP model (its evaluation and the exponentials and
+powers it calls), so the cost follows the number of transistors times the Newton iterations. The
+VCO pair with bias and gm_vco alone took 29 s for 2 us; adding the two prescalers, pd_csd and the
+pump (then 562 of the 789 transistors) added only a third more time points but made each iteration
+six times as long, 243 s in all. Looser tolerances did not help (Design failures, Simulator
+tolerance).
 
-Two changes cut the cost. The prescaler is now a ripple counter of single-phase toggle stages
-with 65 transistors in place of 136, which leaves 647 in the whole circuit. The accuracy samples
-run the balance bench, about 2.5 CPU-minutes each, in place of closed-loop runs that had not
-settled after 6 us. The locked rows then need roughly 850 CPU-minutes. The time of the whole CI run
-on 8 cores is given in signoff/pending under ci_time.
+Four changes brought the whole CI within its time. The prescaler is a ripple counter of
+single-phase toggle stages with 65 transistors in place of 136, which leaves 647 in the whole
+circuit. The accuracy samples run the balance bench in place of closed-loop runs that had not
+settled after 6 us. The wake row's run ends 4 us after EN, and the wake after test mode is its own
+deck (make wake-test). The test-mode and balance decks load each ring with its prescaler's clock
+buffer in place of a held 24-transistor flip-flop, and the test-mode run ends at 30 us, once the
+last bit is read. A whole CI run before the last change took 6810 s (SIGNOFF FAIL, on the planted
+start-up fault alone, Design failures); the run above, with it, 4660 s.

@@ -33,7 +33,9 @@ CI run of 23 December 2026 (`.ci/run` in a clean clone with an empty HOME, 8 cor
 `signoff run` wrote each figure below), with the project's simulator settings (Gear, reltol 2e-4,
 KLU). The typical corner is tt, VIN 1.65 V, 27 C; the others are in signoff/buktick.limits.toml.
 The model, the loop gain and the flow are not built; signoff/pending lists every open row with its
-reason. The verdict of that run is SIGNOFF OPEN: every failing item is on the pending list.
+reason. The verdict of that run is SIGNOFF OPEN: every failing item is on the pending list. It
+took 4660 s on 8 cores, 566 CPU-minutes of simulation (doc/design_review.rst gives each bench's
+cost).
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -42,12 +44,12 @@ reason. The verdict of that run is SIGNOFF OPEN: every failing item is on the pe
 | wake_us | at most 3 us | 1.754 us typical, 3.068 us slow_cold, 1.886 us slow_hot, 0.848 us fast_hot | wake, EN at 3 us | pending |
 | undershoot_mv | at most 150 mV | 1084 mV typical, 1100 mV slow_hot, 973 mV fast_hot; slow_cold stopped ("timestep too small") | loadstep | pending |
 | load_drop_mv | within 30 mV | -10.5 mV typical, -5.7 mV slow_cold, +5.5 mV slow_hot, -0.4 mV fast_hot | loadreg at VIN 1.5 V | met |
-| accuracy_pct | within 3 % | @ACC@ | accuracy (balance of the VCO pair, 30 samples at typical) | pending |
+| accuracy_pct | within 3 % | 11 of 30 samples balance, from -1.31 % to +1.02 %; 13 would saturate the pump (balance points -6.09 % to +7.02 %), 6 give no balance | accuracy (balance of the VCO pair, 30 samples at typical) | pending |
 | iq_ua | at most 150 uA | 109.8 uA | iq | met |
 | iq_stretch_ua | at most 50 uA | 109.8 uA | iq | stretch, not met |
 | powerdown_ua | at most 1 uA | 0.0207 uA at fast_hot | powerdown | met |
-| testmode_code_lsb | within 2 LSB | @TM@ | testmode, two samples at each corner | @TMSTATE@ |
-| step_ring_ratio | at most 0.3 | typical 0.0022 (0.1 mA) and 0.017 (5 mA); 0.035 at most elsewhere; slow_cold at 0.1 mA stopped ("timestep too small") | stepring | pending |
+| testmode_code_lsb | within 2 LSB | 0.54 and 0.38 LSB (codes 78 and 13); from -0.93 to +1.43 LSB over all corners | testmode, two samples at each corner | met |
+| step_ring_ratio | at most 0.3 | typical 0.0022 (0.1 mA) and 0.017 (5 mA); at most 0.133 (fast_hot, 0.1 mA); slow_cold at 0.1 mA stopped ("timestep too small") | stepring | pending |
 | bias_start_us | at most 1 us | 0.114 to 0.151 us at -20 and 85 C at every corner | biasstart | met |
 | pm_light_deg, pm_heavy_deg | at least 45 deg | not built | | pending |
 | model_wake_pct | within 15 % | not built | | pending |

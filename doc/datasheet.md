@@ -60,7 +60,7 @@ loop closes and regulates: VOUT settles at 1.19703 V at 1 mA and typical (-0.247
 0.25 % at every corner, the supply current with only the divider as load is 109.8 uA (iq), the
 settled drop from 0.1 to 5 mA at VIN 1.5 V stays within 10.5 mV (loadreg), and small load steps at
 0.1 and 5 mA ring with ratios of 0.0022 and 0.017 at typical (stepring). The test mode's code
-agrees with the measured VCO frequency difference times the window within @TMMAX@ LSB in two
+agrees with the measured VCO frequency difference times the window within 1.43 LSB in two
 mismatch samples at each corner (testmode). Open: the large load step of 0.1 to 3 mA, because gmz
 has no class-AB output yet; the wake at slow_cold (3.07 us); the untrimmed accuracy over mismatch,
 set by the VCO pair's spread; and the late release of the cycle-slip detector after a wake.

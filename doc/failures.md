@@ -156,7 +156,8 @@ started only 2.4 us after EN, after the bench had already lowered ARM, so bgood 
 re-arm to measure and the bench voided those runs. The bench now checks the re-arm only when bgood
 was up before ARM fell, and lists the two re-arm measures as allowed to find nothing. With the
 fault, signoff sim biasstart gives 1.13 to 2.39 us at every corner and both temperatures, all
-missing the row; without it the figures stay at 0.114 to 0.151 us.
+missing the row; without it the figures stay at 0.114 to 0.151 us. The whole CI run that followed
+counted the fault as caught.
 
 ## Prescaler stuck at its fourth bit
 The prescaler did not count, because its output flip-flop never toggled. SPICE names are not case
