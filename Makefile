@@ -72,5 +72,4 @@ window: all
 
 # the wake after EN and after test mode at typical and slow_cold, with the detector's releases
 wake-test: all
-	signoff sim $(CONFIG) wake_test --corner typical
-	signoff sim $(CONFIG) wake_test --corner slow_cold
+	signoff sim $(CONFIG) wake_test --corner typical,slow_cold

@@ -62,6 +62,7 @@ proc run_balance {tag v_a v_b t_step t_end} {
     puts $channel "* balance $tag"
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel ".include [file join $bench_dir prescale_clock.inc]"
     puts $channel ".param vout_a=$v_a vout_b=$v_b t_step=$t_step t_end=$t_end vg_op=$vg_op lf_op=$lf_op"
     puts $channel ".csparam t_end={t_end}"
     puts $channel [join [lrange [split $body \n] 1 end] \n]

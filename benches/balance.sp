@@ -23,14 +23,10 @@ xgmv vin 0 pb fb vref tmh tmhb ir if gm_vco
 xvco_r vin 0 enh ir ckr vco
 xvco_f vin 0 enh if ckf vco
 
-* each ring drives its prescaler's clock buffer, sized as in prescale; the stages behind it are
-* left out, as they load only the buffer's output
-xpr vin 0 ckr ckrb hv_inv
-xmpr ckri ckrb vin vin sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
-xmnr ckri ckrb 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xpf vin 0 ckf ckfb hv_inv
-xmpf ckfi ckfb vin vin sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
-xmnf ckfi ckfb 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+* each ring drives its prescaler's clock buffer (benches/prescale_clock.inc, which accuracy.tcl
+* includes)
+xpr vin 0 ckr prescale_clock
+xpf vin 0 ckf prescale_clock
 
 * gmz into the settled gate voltage
 xgmz vin 0 pb fb vref arm vg gmz

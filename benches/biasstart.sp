@@ -134,7 +134,6 @@ else
   echo "error: ioff_ua measure failed"
 end
 
-* bgood must drop with arm and rise again after it
 * bgood must fall with ARM at 2.6 us and rise again after ARM returns at 3.1 us; that is seen only
 * when bgood was up before ARM fell, and a later bgood already fails start_us
 if tgood > 0 and tgood < 2.6e-6

@@ -223,10 +223,11 @@ proc wake {waves after_test} {
     set t_tm [constant $waves tm_at]
     set t_tmoff [constant $waves tmoff_at]
     set t_end [lindex $time end]
-    lassign [wake_from $time $vout $t_en [expr {min($t_tm, $t_end)}]] wake_us overshoot_mv
+    set t_stop [expr {min($t_tm, $t_end)}]
+    lassign [wake_from $time $vout $t_en $t_stop] wake_us overshoot_mv
     figure wake_us $wake_us
     figure overshoot_mv $overshoot_mv
-    lassign [detector_events $waves $t_en [expr {min($t_tm, $t_end)}]] releases entries
+    lassign [detector_events $waves $t_en $t_stop] releases entries
     figure releases $releases
     figure hold_low_entries $entries
     if {!$after_test} return

@@ -12,6 +12,7 @@
 .csparam vhalf={vdd/2}
 .include "$ROOT/ip/spice/tm_logic_cosim.spice"
 .include "$ROOT/benches/sources.inc"
+.include "$ROOT/benches/prescale_clock.inc"
 
 .subckt tm_path VIN VSS VOUT VREF EN TM CLK VDIG SDO SDV
 
@@ -23,13 +24,9 @@ xgmv VIN VSS PB FB VREF TMH TMHB IR IF gm_vco
 xvco_r VIN VSS ENH IR CKR vco
 xvco_f VIN VSS ENH IF CKF vco
 
-* each prescaler's clock buffer, sized as in prescale; its output cki drives only held stages
-xpr VIN VSS CKR CKRB hv_inv
-xmpr CKRI CKRB VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
-xmnr CKRI CKRB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-xpf VIN VSS CKF CKFB hv_inv
-xmpf CKFI CKFB VIN VIN sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
-xmnf CKFI CKFB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+* each ring's load: its prescaler's clock buffer
+xpr VIN VSS CKR prescale_clock
+xpf VIN VSS CKF prescale_clock
 
 xgmz VIN VSS PB FB VREF ARM VG gmz
 xlf VIN VSS VG LF ARM PRE PREB PB loopfilter
