@@ -5,9 +5,11 @@ LEAVES := bias gm_vco vco prescale pd_csd cp gmz loopfilter pass divider lshift_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SCHEMATICS := $(wildcard ip/xschem/*.sch ip/xschem/*.sym)
 CONFIG := signoff/buktick.toml
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := dc wake loadstep
 
-.PHONY: all netlists rtl rtl-reset tests regulator signoff check clean window wake-test $(TYPICAL:%=typical-%)
+.PHONY: all netlists rtl rtl-reset tests regulator signoff check clean window wake-test
 
 all: netlists rtl
 
@@ -39,10 +41,11 @@ rtl-reset: build/rtl/tm_logic_reset_tb.vvp
 # the regulator at typical, with its wake-up and load-step plots; the three runs are independent,
 # so make -j3 runs them side by side
 
+# Static pattern rule: a pattern rule whose targets are .PHONY is never searched.
 regulator: $(TYPICAL:%=typical-%)
 	tclsh benches/plot.tcl build/plots
 
-typical-%: all
+$(TYPICAL:%=typical-%): typical-%: all
 	signoff sim $(CONFIG) $* --corner typical
 
 # tests of the project's own measurement code and logic
@@ -51,8 +54,9 @@ tests: all rtl-reset
 	tclsh tests/post/run.tcl
 	tclsh tests/balance/run.tcl
 
+# every configuration, so that one that fails does not hide the next
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: tests signoff
 
