@@ -239,6 +239,22 @@ Cases of the second reading
      - fixed
      - settle (R16) accepts a reading only when fr - ff over the last microsecond is worth under 0.1% of VOUT at the run's own slope, and the own row accuracy_accepted prints the share of the 30 samples accepted; tests/post/run.tcl checks a refused and an accepted case: 28 of the 30 accuracy samples accepted in the whole CI run of 24 December 2026, from -0.620% to +0.219%; accuracy_pct and accuracy_accepted stay listed for the other two
 
+Cases of the reading of the documents
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 52
+
+   * - case
+     - failing case
+     - state
+     - what was done
+   * - 1
+     - the datasheet overstated the EN filter and named neither the power-down supply nor a power-up order; two failing crossings were unlisted
+     - listed
+     - documents corrected; the VDIG-absent start and the slow, bcs-passive undershoot are pending under crossings
+
 Crossings
 ---------
 

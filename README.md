@@ -42,13 +42,13 @@ signed off.
 | vout_typical_pct | within 1 % | -0.158 % (accepted, fr - ff worth 0.006 %) | dc | met |
 | vout_pct | within 1.5 % | -0.158 % typical, -0.238 % slow_hot; slow_cold and fast_hot not settled within the run (0.103 % and 0.221 %) | dc | pending |
 | wake_us | at most 3 us | 1.134 us typical, 1.702 us slow_cold, 1.286 us slow_hot, 0.826 us fast_hot | wake | met |
-| undershoot_mv | at most 150 mV | 90 mV typical, 88 mV slow_cold, 101 mV slow_hot, 135 mV fast_hot | loadstep | met |
+| undershoot_mv | at most 150 mV | 90 mV typical, 88 mV slow_cold, 101 mV slow_hot, 135 mV fast_hot, at the four corners; the crossing of slow transistors with bcs passives, VIN 1.8 V and 85 C misses the row (signoff/pending, crossings) | loadstep | met at the four corners |
 | undershoot_stretch_mv | at most 100 mV | 135 mV at fast_hot, 101 mV at slow_hot | loadstep | stretch, not met |
 | load_drop_mv | within 30 mV | -11.3 to +4.2 mV over the four corners | loadreg at VIN 1.5 V | met |
 | accuracy_pct | within 3 % | 28 of 30 samples accepted, -0.620 % to +0.219 %; samples 7 and 29 not settled within the run (whole CI run of 24 December 2026) | accuracy | pending |
 | iq_ua | at most 150 uA | 116.6 uA (gmz 61.8, core 12.3, gm_vco 9.6, bias 3.9 uA, the rest through the pass device to the divider) | iq | met |
 | iq_stretch_ua | at most 50 uA | 116.6 uA | iq | stretch, not met |
-| powerdown_ua | at most 1 uA | 0.0096 uA at fast_hot | powerdown | met |
+| powerdown_ua | at most 1 uA | 0.0096 uA from VIN with EN low, at fast_hot | powerdown | met |
 | testmode_code_lsb | within 2 LSB | not run: a test-mode run takes hours | testmode | pending |
 | step_ring_ratio | at most 0.3 | 0.318 at typical and 0.1 mA (on the wake's tail); 0 to 0.125 in the other seven runs | stepring | pending |
 | bias_start_us | at most 1 us | 0.114 to 0.151 us at -20 and 85 C at every corner | biasstart | met |

@@ -16,7 +16,7 @@ to VG, is the proportional path and places the loop zero with Rz and CLF.
 | VSS | supply | 0 V | ground |
 | VOUT | output | VIN | 1.2 V, 0 to 5 mA |
 | VREF | input | analog | 0.6 V reference, taken through its source impedance; each wake draws up to about 20 uA, decaying in some 0.3 us, to charge the soft start |
-| EN | input | VDIG | enable, active high; low pulses shorter than about 140 ns are ignored |
+| EN | input | VDIG | enable, active high. Low pulses of 90 ns are ignored at every corner (wake). The filter takes about 140 ns at fast_hot and longer at the slower corners, so a restart needs a longer low pulse there |
 | TM | input | VDIG | test mode, active high, honoured while EN is high |
 | CLK | input | VDIG | 1 MHz bench clock for the test mode |
 | VDIG | supply | 1.08 to 1.32 V | test-mode logic and the output stage of lshift_dn |
@@ -26,7 +26,7 @@ to VG, is the proportional path and places the loop zero with Rz and CLF.
 
 | mode | EN | TM | what runs | VOUT |
 |---|---|---|---|---|
-| off | 0 | x | nothing; VG and LF held at VIN, divider open, VOUT discharged through 10 kOhm | 0 |
+| off | 0 | x | no analog block; VG and LF held at VIN, divider open, VOUT discharged through 10 kOhm. tm_logic stays powered from VDIG and held in reset. Its leakage is not included in the power-down figure and has not been simulated | 0 |
 | wake | 0 to 1 | 0 | bias starts while the pass replica precharges LF; prescalers preset and the detector in hold-high; at bias-good (RUN) the discharge ends and gmz's reference ramps from VSS to VREF | rises to 1.2 V |
 | regulate | 1 | 0 | every analog block; tm_logic held in reset | 1.2 V |
 | test | 1 | 1 | bias, gm_vco with both inputs at VREF, the VCOs, the edge count, lshift_dn and tm_logic; pass, pump and divider off | discharged |
@@ -34,6 +34,9 @@ to VG, is the proportional path and places the loop zero with Rz and CLF.
 Leaving test mode runs the same wake sequence. In test mode tm_logic counts both edges of each
 ring's edge-count output over W = 42 cycles of CLK, derived from the fast_hot spread of the VCO
 pair (make window), and halts the rings only after every synchronised window enable has fallen.
+
+VDIG must be within its range before or while VIN rises. With VIN up and VDIG absent, EN is not
+seen and the regulator can start with EN low.
 
 ## Blocks
 
@@ -67,16 +70,18 @@ model is not built. Minimum and maximum are over the four corners of the specifi
 | wake-up to 2 %, 1 mA | 0.826 us | 1.134 us | 1.702 us | wake |
 | VOUT peak in the wake, 1 mA | 1.2015 V | 1.2115 V | | wake |
 | VOUT peak in the wake, divider only | | 1.232 V | | iq |
-| undershoot, 0.1 to 3 mA in 100 ns | 88 mV | 90 mV | 135 mV | loadstep |
+| undershoot, 0.1 to 3 mA in 100 ns, four corners | 88 mV | 90 mV | 135 mV | loadstep |
 | load regulation, 0.1 to 5 mA at VIN 1.5 V | -11.3 mV | | 4.2 mV | loadreg |
 | ripple at 0.1 and 5 mA | 2.7 mV | | 9.0 mV | stepring |
 | ring ratio after a 10 % step | 0 | 0.318 (0.1 mA) | 0.318 | stepring |
 | quiescent current, divider only | | 116.6 uA | | iq |
-| power-down current, fast_hot | | | 0.0096 uA | powerdown |
+| power-down current from VIN, EN low, fast_hot | | | 0.0096 uA | powerdown |
 | bias start | 0.114 us | | 0.151 us | biasstart |
 | VCO f0 | 9.2 MHz | 13.2 MHz | 18.4 MHz | make vco-spread |
 | VCO pair spread, sigma of fr - ff | 0.388 % | 0.406 % | 0.408 % | make vco-spread |
 
 The ring ratio of 0.318 at typical and 0.1 mA, the settling of the slow corners and the accuracy
-over mismatch are open; signoff/pending gives the reasons.
+over mismatch are open; signoff/pending gives the reasons. The undershoot figures are those of the
+four corners. At slow transistors with bcs passives, VIN 1.8 V and 85 C, a crossing of the
+specification's ranges, the 0.1 to 3 mA undershoot misses the 150 mV row.
 

@@ -4,12 +4,15 @@
 
 tm_logic is held in reset while EN and TM are not both high. Once released, the reset is
 synchronised to CLK, the VCOs are given 4 cycles to settle, and the window enable is then high for
-exactly W cycles of CLK. Each VCO domain receives the enable through two flip-flops and counts its
-own rising edges while the synchronised enable is high, so both counters see the same latency. The
-synchronised enables are returned to the CLK domain through two more flip-flops, and the counts are
-read only after both have fallen. The difference N_r - N_f is saturated to -128..127 and shifted
-out on SDO, MSB first, for 8 cycles while SDV is high. The counters are 14 bits wide and hold at
-full scale. The cycle timer is 8 bits, so W can be at most 255.
+exactly W = 42 cycles of CLK. The inputs vco_r and vco_f are the rings' edge-count outputs through
+lshift_dn, which toggle ten times a ring period. Four counters count both edges of each input, one
+counter for each edge. Each receives the enable through two flip-flops clocked by the edge that it
+counts, so every counter sees the same latency and errs by less than one edge. The synchronised
+enables are returned to the CLK domain through two more flip-flops each, and the counts are read
+only after all four have fallen. HALT then rises and stops the rings. Each ring's count N is the
+sum of its rising and falling counts, and the difference N_r - N_f is saturated to -128..127 and
+shifted out on SDO, MSB first, for 8 cycles while SDV is high. The counters are 14 bits wide and
+hold at full scale. The cycle timer is 8 bits, so W can be at most 255.
 
 | port | direction | domain | function |
 |---|---|---|---|
@@ -18,6 +21,7 @@ full scale. The cycle timer is 8 bits, so W can be at most 255.
 | vco_r, vco_f | in | VDIG | level-shifted VCO edges |
 | sdo | out | VDIG | code, MSB first |
 | sdv | out | VDIG | high while sdo is valid |
+| halt | out | VDIG | high from the shift on, stops the rings |
 
 lshift_dn (ports VIN VSS VDIG A ENA Y) is a NAND of A and ENA built from sg13_hv devices on VDIG,
 followed by sg13g2_buf_1. Y is therefore the inverted VCO edge, and it rests at VDIG with the NAND's
@@ -26,13 +30,13 @@ depend on ENA. The VIN pin is not connected inside the cell.
 
 ## Co-simulation
 
-ip/spice/tm_logic_cosim.spice defines the subcircuit tm_logic (VDIG VSS CLK EN TM VR VF SDO SDV).
-One adc_bridge vector with both thresholds at vdig/2 feeds d_cosim, which runs
-build/rtl/tm_logic.vvp in Icarus (simulation="ivlng"), and one dac_bridge vector drives SDO and SDV
-to vdig through 1 kOhm. The vvp path is written as $ROOT/build/rtl/tm_logic.vvp. signoff replaces
-$ROOT by the project root in every deck and included file, and plain ngspice does not, so a run
-outside signoff needs a copy with the path filled in. `make rtl` builds the vvp,
-and `make rtl-reset` runs the reset test.
+ip/spice/tm_logic_cosim.spice defines the subcircuit tm_logic (VDIG VSS CLK EN TM VR VF SDO SDV
+HALT). One adc_bridge vector with both thresholds at vdig/2 feeds d_cosim, which runs
+build/rtl/tm_logic.vvp in Icarus (simulation="ivlng"), and one dac_bridge vector drives SDO, SDV
+and HALT to vdig through 1 kOhm. The vvp path is written as $ROOT/build/rtl/tm_logic.vvp. signoff
+replaces $ROOT by the project root in every deck and included file, and plain ngspice does not, so
+a run outside signoff needs a copy with the path filled in. `make rtl` builds the vvp, and
+`make rtl-reset` runs the reset test.
 
 ## Results
 
@@ -47,11 +51,12 @@ and `make rtl-reset` runs the reset test.
 | lshift_dn VDIG current, enabled | 3.1 uA (3.6 uA at fast_hot) | lshift_dn alone, slow_cold |
 | lshift_dn Y while disabled | static at VDIG | lshift_dn alone, both corners |
 
-The rows above the last paragraph were taken with W = 38, from the first estimate of sigma_df. The
-fast_hot bench of 64 us took 9.5 minutes on one thread. `make window` has since run 20 fast_hot
-mismatch samples of the VCO pair with both inputs at VREF (model/window_samples.txt) and gave
-sigma_df = 2.58 MHz, so W is now 12. The VCO mismatch behind that spread is far above the plan's
-0.5%, and the design review records it.
+The code, count and SDV rows were taken with an earlier version of the logic, which counted only
+the rising edges of each input, over W = 38 cycles from a first estimate of sigma_df. The present
+logic has not been run on that bench. The fast_hot bench of 64 us took 9.5 minutes on one thread.
+`make window` takes the 20 fast_hot mismatch samples of make vco-spread with both inputs at VREF
+(model/window_samples.txt) and gives sigma_df = 75.2 kHz, 0.41% of f0, so W = 42 at ten counts a
+ring period.
 
 ## Failures met
 
