@@ -81,7 +81,7 @@ model is not built. Minimum and maximum are over the four corners of the specifi
 | VCO pair spread, sigma of fr - ff | 0.388 % | 0.406 % | 0.408 % | make vco-spread |
 
 The ring ratio of 0.318 at typical and 0.1 mA, the settling of the slow corners and the accuracy
-over mismatch are open; signoff/pending gives the reasons. The undershoot figures are those of the
-four corners. At slow transistors with bcs passives, VIN 1.8 V and 85 C, a crossing of the
-specification's ranges, the 0.1 to 3 mA undershoot misses the 150 mV row.
+over mismatch are open; signoff/pending gives the reasons. At slow transistors with bcs passives,
+VIN 1.8 V and 85 C, a crossing of the specification's ranges, the 0.1 to 3 mA undershoot misses
+the 150 mV row.
 
