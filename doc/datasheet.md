@@ -16,7 +16,7 @@ to VG, is the proportional path and places the loop zero with Rz and CLF.
 | VSS | supply | 0 V | ground |
 | VOUT | output | VIN | 1.2 V, 0 to 5 mA |
 | VREF | input | analog | 0.6 V reference, taken through its source impedance; each wake draws up to about 20 uA, decaying in some 0.3 us, to charge the soft start |
-| EN | input | VDIG | enable, active high. Low pulses of 90 ns are ignored at every corner (wake). The filter takes about 140 ns at fast_hot and longer at the slower corners, so a restart needs a longer low pulse there |
+| EN | input | VDIG | enable, active high. Low pulses of 90 ns are ignored at every corner (wake). The filter takes about 140 ns at fast_hot (lshift_up schematic) and longer at the slower corners, so a restart needs a longer low pulse there |
 | TM | input | VDIG | test mode, active high, honoured while EN is high |
 | CLK | input | VDIG | 1 MHz bench clock for the test mode |
 | VDIG | supply | 1.08 to 1.32 V | test-mode logic and the output stage of lshift_dn |
